@@ -1,0 +1,44 @@
+biesd2 dc transfer: 256-cycle bitstream mean at a dc input
+.include $ROOT/analog/modulator.spice
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vrefp refp 0 1.25
+rrefp refp vrefp 50
+vrefn refn 0 0.35
+rrefn refn vrefn 50
+
+* dc input of dc_fs times full scale (0.9 V differential) about 0.8 V
+vinp ip 0 {0.8 + 0.45 * dc_fs}
+rinp ip vinp 1k
+vinn in 0 {0.8 - 0.45 * dc_fs}
+rinn in vinn 1k
+
+* clock running through power-down; pd falls 0.1 us after a falling edge
+vclk clks 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
+rclk clks clk 50
+vpd pds 0 pwl(0 {vdd} 1.1u {vdd} 1.102u 0)
+rpd pds pd 50
+
+xmod vdda vddd 0 clk pd vinp vinn vrefp vrefn dout doutb modulator
+cdout dout 0 20f
+cdoutb doutb 0 20f
+
+.tran 5n 132u
+.save v(clk) v(pd) v(xmod.rst) v(dout) v(xmod.y1p) v(xmod.y1n) v(ip) v(in)
+
+.control
+run
+let clk = v(clk)
+let pd = v(pd)
+let rst = v(xmod.rst)
+let dout = v(dout)
+let y1 = v(xmod.y1p) - v(xmod.y1n)
+let xin = (v(ip) - v(in)) / 0.9
+linearize clk pd rst dout y1 xin
+set wr_singlescale
+set wr_vecnames
+wrdata dc.dat clk pd rst dout y1 xin
+.endc
+.end

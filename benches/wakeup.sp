@@ -1,0 +1,50 @@
+biesd2 wake-up: clock starting as pd falls, then pd falling just after a counted edge
+.include $ROOT/analog/modulator.spice
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vrefp refp 0 1.25
+rrefp refp vrefp 50
+vrefn refn 0 0.35
+rrefn refn vrefn 50
+
+* mid-scale input
+vinp ip 0 0.8
+rinp ip vinp 1k
+vinn in 0 0.8
+rinn in vinn 1k
+
+* first wake at 0.5 us with the clock starting then; the clock runs on through a
+* second power-down, and pd falls again 10 ns after the falling edge at 14.75 us
+vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 248n 500n)
+rclk clks clk 50
+vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 11u 0 11.002u {vdd} 14.76u {vdd} 14.762u 0)
+rpd pds pd 50
+
+xmod vdda vddd 0 clk pd vinp vinn vrefp vrefn dout doutb modulator
+cdout dout 0 20f
+cdoutb doutb 0 20f
+
+.tran 5n 25u
+.save v(clk) v(pd) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.s1p) v(xmod.s1n) v(xmod.s2p) v(xmod.s2n)
++ @m.xmod.xbias.IB1DEVICE[id] @m.xmod.xbias.IB2DEVICE[id] @m.xmod.xota1.TAILDEVICE[id] @m.xmod.xota2.TAILDEVICE[id]
+
+.control
+run
+let clk = v(clk)
+let pd = v(pd)
+let ib1 = @m.xmod.xbias.IB1DEVICE[id]
+let ib2 = @m.xmod.xbias.IB2DEVICE[id]
+let tail1 = @m.xmod.xota1.TAILDEVICE[id]
+let tail2 = @m.xmod.xota2.TAILDEVICE[id]
+let y1cm = (v(xmod.y1p) + v(xmod.y1n)) / 2
+let y2cm = (v(xmod.y2p) + v(xmod.y2n)) / 2
+let s1cm = (v(xmod.s1p) + v(xmod.s1n)) / 2
+let s2cm = (v(xmod.s2p) + v(xmod.s2n)) / 2
+linearize clk pd ib1 ib2 tail1 tail2 y1cm y2cm s1cm s2cm
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat clk pd ib1 ib2 tail1 tail2 y1cm y2cm s1cm s2cm
+.endc
+.end

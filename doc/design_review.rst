@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was read by reviewers with no part in it, who were given only the
+requirements and the plan. Each finding below was worked as a concrete failing
+case by hand. The first thirteen came from the first reading; the last two from
+a second reading of the plan, also by hand, without simulation. The fix column
+says what the design does now, and the last column names the bench or test that
+exercises the case. Where that bench is not yet met, the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The switched-capacitor CMFB wakes with undefined charge and moves it once
+       per refresh. From a 0.3 V error with a refresh capacitor of a quarter of
+       the sense capacitor it needs 16 refreshes (8 us) to reach 8 mV.
+     - blocks wake-up
+     - Reset is held after ``pd`` falls. While ``cmfbrst`` is high the sense
+       capacitors are disconnected from the outputs and preset (output plates on
+       vrefp and vrefn halves, control plates and ``cmc`` on the replica bias);
+       the refresh capacitor is at least 1.5 times the sense capacitor.
+     - ``wakeup`` at every corner and over ten mismatch seeds; ``cmfb``.
+   * - 2
+     - Resetting by shorting Ci1 leaves the summing node at the output CM
+       (0.8 V, not 0.35 V). It relaxes at 18% per cycle, and the input pair's
+       tail current is off by more than 1% for 3.7 to 5.4 us.
+     - blocks wake-up
+     - During ``rst`` the summing nodes are tied to vrefn and each integrator's
+       outputs are shorted P to N, so Ci carries its working CM charge.
+     - ``wakeup`` watches each OTA's tail current and prints each summing-node
+       CM.
+   * - 3
+     - The second integrator's summing-node CM had no restoring path and
+       floated on parasitics near the input pair's headroom edge.
+     - degrades margin
+     - Cs2 and Cd2 tops go to vss in phase 1 and the Cs2 bottoms to vrefp in
+       phase 2, which sets the CM at 0.45 V and restores 26% per cycle.
+     - ``wakeup`` prints each summing-node CM.
+   * - 4
+     - The 256-cycle window started at ``pd`` falling, so wake cycles, stale
+       charge on Cs1 and a first decision of sign(0) were counted (1.8% of full
+       scale at +0.55 FS).
+     - blocks the function rows
+     - The window counts from the release of ``rst`` at the start of a phase 1;
+       the SR latch holds q = 1 through the first decision (``latchrst``); the
+       model starts from the same state.
+     - ``dc`` prints y1 at the window's start and the cycles from ``pd`` to the
+       first counted cycle; unit tests of the window in ``tests/test_measure.py``.
+   * - 5
+     - The end-state term of the 256-cycle mean is not common to the model and
+       the transistors, whose bitstreams diverge; gaps of two steps (1.56% of
+       full scale) were seen between perturbed ideal loops.
+     - degrades margin on agreement
+     - Agreement budget of two steps for divergence plus 0.4% for model error;
+       the ``dc`` bench prints the mean corrected by its own end state.
+     - Unit tests of the corrected mean (``tests/test_measure.py``); the model
+       comparison comes with the model.
+   * - 6
+     - Phase 1 is the worse stability case (feedback factor 0.74 to 0.91 for
+       OTA1, 0.5 to 0.8 for OTA2, lighter load) and had no bench; nor had the
+       CMFB loops.
+     - verification gap
+     - Loop benches hold each phase in turn; a ``cmfb`` bench probes each CM
+       loop at ``cmc``; OTA2 is compensated for phase 1.
+     - ``loop1``, ``loop2`` (``pm_deg``, ``pm_hold_deg``) and ``cmfb`` at every
+       corner.
+   * - 7
+     - The CPU budget did not close: the dc bench alone took 120 CPU-minutes.
+     - process gap
+     - A budget of 5 CPU-minutes per 256-cycle run and 170 in all; wake-up
+       steady values read at 10 us.
+     - The README records the CPU time of a 256-cycle run at ss_cold and of each
+       bench.
+   * - 8
+     - Power-down leakage shares added up to exactly 1 uA, and a clock
+       generator of minimum inverters alone leaks about 0.2 uA at ff, 85 C.
+     - degrades margin
+     - 0.8 uA budget; long-channel or stacked delay devices; vdda and vddd are
+       separate, so each domain's current is printed.
+     - ``supply`` at ff_hot, from a transient with the clock stopped.
+   * - 9
+     - The 82 dB stretch row lies outside the noise budget at Cs1 = 0.5 pF.
+     - stretch margin
+     - None in this design; Cs1 = 1 pF is the route once the specification
+       stands.
+     - Covered by later work: the model bench's SNDR against the stretch row.
+   * - 10
+     - sc1 and sc2 had no vdda or vss for their switches' wells, and the CMFB
+       switches, which pass vrefp and vrefn, need transmission gates.
+     - cannot be built or checked
+     - Ports added; CMFB switches are transmission gates driven by ph1b and
+       ph2b.
+     - The operating point of ``loop1``; LVS of sc1 once drawn.
+   * - 11
+     - A wake-up figure read as the last sample outside 1% can be a period
+       early.
+     - verification gap
+     - The figure is the first sample after which every watched value stays
+       within 1%.
+     - Unit test: a sequence whose last outside sample is at 1.99 us gives
+       2.49 us.
+   * - 12
+     - The first integrator's gate CM is 1.15 V less the input CM, up to
+       0.45 V, while headroom was checked at 0.35 V.
+     - degrades margin
+     - Headroom budgeted at 0.45 V.
+     - ``settling`` at ss_cold with an input CM of 0.7 V (project row).
+   * - 13
+     - The decimator's ready flag could not clear with the clock stopped in
+       power-down.
+     - logic fault
+     - ``pd`` clears ``ready`` and the filter state asynchronously.
+     - Covered by later work: the decimator bench with the clock stopped while
+       ``pd`` is high.
+   * - 14
+     - Nothing set the OTA output CM during reset: with ``cmc`` tied to the
+       replica and the outputs only shorted to each other, they can rest from
+       0.4 to 1.2 V. A release at 0.4 V lifts the summing nodes through Ci1 by
+       about 0.36 V, so the input pair's tail collapses at ss_cold for about
+       3.5 us.
+     - blocks wake-up
+     - The CMFB preset (``cmfbrst``) ends one cycle before ``rst``, so the
+       closed CMFB sets the outputs while the summing nodes are still held at
+       vrefn.
+     - ``wakeup`` (tail currents and output CMs per cycle).
+   * - 15
+     - The wake-up bench started the clock as ``pd`` fell, the favourable
+       alignment. With the clock running and ``pd`` falling just after the
+       counted edge, reset ends half a cycle later and the 2 us row is missed
+       with no run to show it.
+     - verification gap
+     - The bench keeps the clock running through power-down and also drops
+       ``pd`` just after a counted (falling) edge; ``wake_us`` is the worse of
+       the two.
+     - ``wakeup`` (``wake1_us``, ``wake2_us``, ``wake_us``).

@@ -1,0 +1,41 @@
+import argparse
+
+import numpy as np
+
+from measure import wave
+
+
+def settle_time(waves, start, band):
+    """Time after start of the first sample after which every column stays within band of its last value."""
+    time = waves["time"]
+    names = [name for name in waves if name != "time"]
+    if not names:
+        raise wave.WaveError("no watched column")
+    keep = time >= start
+    if not keep.any():
+        raise wave.WaveError(f"no sample at or after {start:g} s")
+    samples = np.array([waves[name][keep] for name in names])
+    reference = samples[:, -1]
+    if np.any(reference == 0):
+        raise wave.WaveError("a watched value ends at zero, so a relative band has no meaning")
+    index = wave.settle_index(samples, reference, band * np.abs(reference))
+    return float(time[keep][index] - start)
+
+
+def parse(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.band")
+    parser.add_argument("data")
+    parser.add_argument("--start", type=float, required=True)
+    parser.add_argument("--band", type=float, required=True)
+    parser.add_argument("--name", required=True)
+    return parser.parse_args(argv)
+
+
+def run(argv=None):
+    args = parse(argv)
+    seconds = settle_time(wave.read(args.data), args.start, args.band)
+    wave.report(args.name, seconds * 1e6)
+
+
+if __name__ == "__main__":
+    wave.main(run)

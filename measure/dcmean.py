@@ -1,0 +1,85 @@
+import argparse
+
+import numpy as np
+
+from measure import wave
+
+PERIOD = 500e-9
+A1 = 0.25
+VREF = 0.9
+
+
+def window(waves, cycles):
+    """Rising clk edges of the counted cycles: the first is the edge at which rst falls after the last pd fall."""
+    time = waves["time"]
+    pd = wave.column(waves, "pd")
+    rst = wave.column(waves, "rst")
+    clk = wave.column(waves, "clk")
+    falls = wave.crossings(time, pd, 0.5 * pd.max(), rising=False)
+    if falls.size == 0:
+        raise wave.WaveError("pd never falls")
+    woke = falls[-1]
+    releases = wave.crossings(time, rst, 0.5 * rst.max(), rising=False)
+    releases = releases[releases > woke]
+    if releases.size == 0:
+        raise wave.WaveError("rst is never released")
+    edges = wave.crossings(time, clk, 0.5 * clk.max(), rising=True)
+    first = np.argmin(np.abs(edges - releases[0]))
+    if abs(edges[first] - releases[0]) > 0.2 * PERIOD:
+        raise wave.WaveError("rst is not released at a rising clk edge")
+    counted = edges[first:first + cycles + 1]
+    if counted.size < cycles + 1:
+        raise wave.WaveError(f"fewer than {cycles} whole cycles after rst is released")
+    waited = int(np.sum((edges > woke) & (edges < edges[first])))
+    return waited, counted
+
+
+def bits(waves, edges):
+    """The decision of each cycle, read in the middle of its phase 2, as +1 or -1."""
+    time = waves["time"]
+    dout = wave.column(waves, "dout")
+    high = dout.max()
+    levels = np.array([wave.at(time, dout, t + 0.75 * PERIOD) for t in edges])
+    if np.any(np.abs(levels - 0.5 * high) < 0.3 * high):
+        raise wave.WaveError("dout is not at a logic level where it is read")
+    return np.where(levels > 0.5 * high, 1.0, -1.0)
+
+
+def measure(waves, cycles):
+    time = waves["time"]
+    waited, edges = window(waves, cycles)
+    decisions = bits(waves, edges[:-1])
+    y1 = wave.column(waves, "y1")
+    y1_start = wave.at(time, y1, edges[0] + 0.3 * PERIOD)
+    y1_end = wave.at(time, y1, edges[-1] + 0.3 * PERIOD)
+    xin = wave.column(waves, "xin")
+    keep = (time >= edges[0]) & (time <= edges[-1])
+    applied = float(np.mean(xin[keep]))
+    mean = float(np.mean(decisions))
+    corrected = mean + (y1_end - y1_start) / (A1 * VREF * cycles)
+    return {
+        "input_fs": applied,
+        "mean_fs": mean,
+        "transfer_error_pct": abs(mean - applied) * 100,
+        "corrected_mean_fs": corrected,
+        "corrected_error_pct": abs(corrected - applied) * 100,
+        "y1_start_mv": y1_start * 1e3,
+        "wake_cycles": float(waited),
+    }
+
+
+def parse(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.dcmean")
+    parser.add_argument("data", nargs="?", default="dc.dat")
+    parser.add_argument("--cycles", type=int, default=256)
+    return parser.parse_args(argv)
+
+
+def run(argv=None):
+    args = parse(argv)
+    for name, value in measure(wave.read(args.data), args.cycles).items():
+        wave.report(name, value)
+
+
+if __name__ == "__main__":
+    wave.main(run)

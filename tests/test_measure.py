@@ -1,0 +1,198 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import band, dcmean, settle, wake, wave
+from tests import synth
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def exponential(tmp_path, taus, start=1e-6, end=4e-6, step=1e-9, finals=None):
+    time = np.arange(0, end, step)
+    columns = {"time": time}
+    for number, tau in enumerate(taus):
+        final = 1.0 if finals is None else finals[number]
+        columns[f"i{number}"] = final * np.where(time < start, 0.2, 1 - 0.8 * np.exp(-(time - start) / tau))
+    return synth.write(tmp_path / "band.dat", columns)
+
+
+# reading
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(wave.WaveError):
+        wave.read(tmp_path / "absent.dat")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(wave.WaveError):
+        wave.read(CASES / "garbled.dat")
+
+
+def test_time_must_rise():
+    with pytest.raises(wave.WaveError):
+        wave.read(CASES / "time_backwards.dat")
+
+
+def test_missing_column_fails(tmp_path):
+    path = exponential(tmp_path, [100e-9])
+    with pytest.raises(wave.WaveError):
+        wake.events(wave.read(path))
+
+
+# band: start-up settling
+
+def test_band_known_tau(tmp_path):
+    waves = wave.read(exponential(tmp_path, [100e-9]))
+    expected = 100e-9 * np.log(0.8 / 0.01)
+    assert band.settle_time(waves, 1e-6, 0.01) == pytest.approx(expected, abs=2e-9)
+
+
+def test_band_catches_factor_of_two(tmp_path):
+    short = band.settle_time(wave.read(exponential(tmp_path, [100e-9])), 1e-6, 0.01)
+    long = band.settle_time(wave.read(exponential(tmp_path, [200e-9])), 1e-6, 0.01)
+    assert long == pytest.approx(2 * short, rel=0.02)
+
+
+@pytest.mark.parametrize("taus", [[50e-9, 150e-9], [150e-9, 50e-9]])
+def test_band_takes_the_slowest_in_either_order(tmp_path, taus):
+    waves = wave.read(exponential(tmp_path, taus, finals=[1e-5, 5e-6]))
+    assert band.settle_time(waves, 1e-6, 0.01) == pytest.approx(150e-9 * np.log(80), abs=2e-9)
+
+
+def test_band_unsettled_fails(tmp_path):
+    waves = wave.read(exponential(tmp_path, [2e-6], end=2e-6))
+    waves["i0"][-1] *= 1.5
+    with pytest.raises(wave.WaveError):
+        band.settle_time(waves, 1e-6, 0.01)
+
+
+def test_band_command_prints_microseconds(tmp_path):
+    path = exponential(tmp_path, [100e-9])
+    out = subprocess.run([sys.executable, "-m", "measure.band", str(path), "--start", "1e-6", "--band", "0.01",
+                          "--name", "settle_us"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    name, value = out.strip().split(" = ")
+    assert name == "settle_us"
+    assert float(value) == pytest.approx(100e-9 * np.log(80) * 1e6, abs=0.002)
+
+
+def test_band_command_fails_on_garbled_input():
+    done = subprocess.run([sys.executable, "-m", "measure.band", str(CASES / "garbled.dat"), "--start", "0",
+                           "--band", "0.01", "--name", "settle_us"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+
+
+# wake-up
+
+def wake_record(tmp_path, last_outside, order=("ib1", "cm1")):
+    """pd falls at 0; clock rises every 0.5 us from 0.29 us, so samples (0.2 us later) fall at 0.49, 0.99, 1.49, 1.99 ..."""
+    time = np.arange(0, 12e-6, 5e-9)
+    clk = synth.clock(time, 0.29e-6)
+    late = np.where(time < last_outside + 0.1e-6, 1.05, 1.0)
+    early = np.where(time < 0.6e-6, 0.9, 1.0)
+    values = {"ib1": 10e-6 * late, "cm1": 0.8 * early}
+    columns = {"time": time, "pd": np.where(time < 0, 1.8, 0.0), "clk": clk}
+    columns["pd"][0] = 1.8
+    for name in order:
+        columns[name] = values[name]
+    path = synth.write(tmp_path / "wake.dat", columns)
+    waves = wave.read(path)
+    start = wake.events(waves)[0]
+    when, samples = wake.sample(waves, list(order), start, 10e-6, 200e-9)
+    return wake.wake_time(when, samples, start, 0.01) + start
+
+
+@pytest.mark.parametrize("order", [("ib1", "cm1"), ("cm1", "ib1")])
+def test_wake_last_outside_at_1p99_gives_2p49(tmp_path, order):
+    assert wake_record(tmp_path, 1.99e-6, order) == pytest.approx(2.49e-6, abs=10e-9)
+
+
+def test_wake_moves_with_the_late_value(tmp_path):
+    assert wake_record(tmp_path, 0.99e-6) == pytest.approx(1.49e-6, abs=10e-9)
+
+
+def test_wake_command_reports_the_worse_event(tmp_path):
+    time = np.arange(0, 24e-6, 5e-9)
+    pd = np.where((time < 0.5e-6) | ((time > 11e-6) & (time < 12.6e-6)), 1.8, 0.0)
+    clk = synth.clock(time, 0.29e-6)
+    ib1 = np.where((time < 1.5e-6) | ((time > 11e-6) & (time < 15.5e-6)), 2e-6, 10e-6)
+    path = synth.write(tmp_path / "wake.dat", {"time": time, "pd": pd, "clk": clk, "ib1": ib1})
+    out = subprocess.run([sys.executable, "-m", "measure.wake", str(path), "--watch", "ib1"], cwd=ROOT,
+                         capture_output=True, text=True, check=True).stdout
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(figures["wake1_us"]) == pytest.approx(1.99 - 0.5, abs=0.01)
+    assert float(figures["wake2_us"]) == pytest.approx(15.99 - 12.6, abs=0.01)
+    assert float(figures["wake_us"]) == pytest.approx(15.99 - 12.6, abs=0.01)
+
+
+# step settling
+
+def step_record(tmp_path, tau, sign=1.0, invert=False):
+    time = np.arange(0, 1e-6, 0.2e-9)
+    ph2 = np.where(time >= 100e-9, 1.8, 0.0)
+    if invert:
+        ph2 = 1.8 - ph2
+    y1 = -0.3 + sign * 0.34 * np.where(time < 100e-9, 0.0, 1 - np.exp(-(time - 100e-9) / tau))
+    return wave.read(synth.write(tmp_path / "step.dat", {"time": time, "ph2": ph2, "y1": y1}))
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_known_tau_either_sign(tmp_path, sign):
+    seconds, step = settle.settle_time(step_record(tmp_path, 20e-9, sign), "y1", "ph2", 1e-3)
+    assert seconds == pytest.approx(20e-9 * np.log(1000), abs=0.5e-9)
+    assert step == pytest.approx(sign * 0.34, rel=1e-3)
+
+
+def test_settle_catches_factor_of_two(tmp_path):
+    fast, _ = settle.settle_time(step_record(tmp_path, 20e-9), "y1", "ph2", 1e-3)
+    slow, _ = settle.settle_time(step_record(tmp_path, 40e-9), "y1", "ph2", 1e-3)
+    assert slow == pytest.approx(2 * fast, rel=0.02)
+
+
+def test_settle_starts_after_the_given_time(tmp_path):
+    with pytest.raises(wave.WaveError):
+        settle.settle_time(step_record(tmp_path, 20e-9), "y1", "ph2", 1e-3, after=200e-9)
+
+
+def test_settle_swapped_edge_fails(tmp_path):
+    with pytest.raises(wave.WaveError):
+        settle.settle_time(step_record(tmp_path, 20e-9, invert=True), "y1", "ph2", 1e-3)
+
+
+# dc bitstream mean
+
+@pytest.mark.parametrize("x", [-0.45, 0.05, 0.55])
+def test_dc_mean_of_ideal_loop(tmp_path, x):
+    figures = dcmean.measure(wave.read(synth.modulator(tmp_path / "dc.dat", x)), 256)
+    assert figures["transfer_error_pct"] < 1.6
+    assert figures["corrected_error_pct"] < 1e-6
+    assert figures["y1_start_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["wake_cycles"] == 2
+    assert figures["input_fs"] == pytest.approx(x)
+
+
+def test_dc_mean_sign(tmp_path):
+    figures = dcmean.measure(wave.read(synth.modulator(tmp_path / "dc.dat", 0.55, dout_sign=-1.0)), 256)
+    assert figures["transfer_error_pct"] > 100
+
+
+def test_dc_window_follows_rst(tmp_path):
+    figures = dcmean.measure(wave.read(synth.modulator(tmp_path / "dc.dat", 0.3, waited=3)), 256)
+    assert figures["wake_cycles"] == 3
+    assert figures["corrected_error_pct"] < 1e-6
+
+
+def test_dc_short_record_fails(tmp_path):
+    with pytest.raises(wave.WaveError):
+        dcmean.measure(wave.read(synth.modulator(tmp_path / "dc.dat", 0.3, cycles=200, extra=0)), 256)
+
+
+def test_dc_corrected_mean_catches_a1_factor_of_two(tmp_path, monkeypatch):
+    waves = wave.read(synth.modulator(tmp_path / "dc.dat", 0.3))
+    monkeypatch.setattr(dcmean, "A1", 0.5)
+    assert dcmean.measure(waves, 256)["corrected_error_pct"] > 0.05

@@ -1,0 +1,117 @@
+.subckt ota1 vdda vss inp inn outp outn cmc ib pd rst rstb ph1 ph1b ph2 ph2b vrefp vrefn
+
+* power-down inverter
+xpd1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd2 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* input pair
+xin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3  $ 30x0.7 = 21 um^2 for flicker, gm/id 11 at 20 uA
+xin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3  $ body on the tail keeps the source below 1.35 V at ss_cold
+xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.8 pd=122 ps=153  $ 40 uA, four ib units
+
+* folding sinks and cascodes
+xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9  $ 40 uA, vdsat 0.09 V
+xncasp outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7  $ 20 uA, l=1.5 for gain
+xpcasp outp vcp srcp vdda sky130_fd_pr__pfet_01v8 w=45 l=1 nf=6 ad=6.52 as=8.7 pd=46.7 ps=62.3  $ 20 uA, vdsat 0.12 V
+xtopp srcp ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ fixed 10 uA of the 20 uA source
+xcmp srcp cmc vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ cmfb-controlled 10 uA
+xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9  $ 40 uA, vdsat 0.09 V
+xncasn outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7  $ 20 uA, l=1.5 for gain
+xpcasn outn vcp srcn vdda sky130_fd_pr__pfet_01v8 w=45 l=1 nf=6 ad=6.52 as=8.7 pd=46.7 ps=62.3  $ 20 uA, vdsat 0.12 V
+xtopn srcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ fixed 10 uA of the 20 uA source
+xcmn srcn cmc vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ cmfb-controlled 10 uA
+
+* bias from ib
+xib ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ 10 uA from the bias cell
+
+* sink reference
+xrp vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ 10 uA
+xrc vbn vcn rx vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xrb rx vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ sink density, its vds held equal to the sinks by xrc
+
+* nmos cascode bias
+xnp vcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ 5 uA
+xnd vcn vcn ny vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xnc ny vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ triode, about 0.2 V across the sinks
+
+* pmos cascode bias
+xpn vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 5 uA
+xpd vcp vcp py vdda sky130_fd_pr__pfet_01v8 w=11.25 l=1 nf=1 ad=3.26 as=3.26 pd=23.1 ps=23.1
+xpc py vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ triode, about 0.25 V across the top sources
+
+* replica of one output branch, the cmc preset
+xqa qy vb vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6  $ 10 uA at the top-source density, for a fast preset
+xqd vb vcp qy vdda sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=1 ad=6.52 as=6.52 pd=45.6 ps=45.6
+xqc vb vcn qx vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xqb qx vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 10 uA at the sink density
+
+* power-down clamps
+xkib ib pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkvcp vcp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkvb vb pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkcmc cmc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkvcn vcn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* cmfb sense capacitors
+* while rst is high they leave the outputs and hold (vrefp + vrefn)/2 against the replica, with cmc on it too
+xsopan spa rstb outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt pair, a regular one barely conducts at 0.8 V at ss_cold
+xsopap spa rst outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrpan spa rst vrefp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrpap spa rstb vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcspa cmc spa sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 53 fF, half of one side's sense capacitor
+xsopbn spb rstb outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsopbp spb rst outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrpbn spb rst vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrpbp spb rstb vrefn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcspb cmc spb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsonan sna rstb outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsonap sna rst outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrnan sna rst vrefp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrnap sna rstb vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcsna cmc sna sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsonbn snb rstb outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsonbp snb rst outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrnbn snb rst vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrnbp snb rstb vrefn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcsnb cmc snb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmcbn cmc rst vb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcmcbp cmc rstb vb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cmfb refresh capacitors
+* they join the sense capacitors in phase 1, when the integrator only holds its output, so the
+* integrating phase drives the sense capacitors alone
+xropan rpa ph1 outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xropap rpa ph1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrrpan rpa ph2 vrefp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrpap rpa ph2b vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrpa rcm rpa sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 88 fF, 1.67 times the sense half
+xropbn rpb ph1 outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xropbp rpb ph1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrrpbn rpb ph2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrpbp rpb ph2b vrefn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrpb rcm rpb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xronan rna ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xronap rna ph1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrrnan rna ph2 vrefp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrnap rna ph2b vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrna rcm rna sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xronbn rnb ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xronbp rnb ph1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrrnbn rnb ph2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrnbp rnb ph2b vrefn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrnb rcm rnb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xrcmcn rcm ph1 cmc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrcmcp rcm ph1b cmc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcmbn rcm ph2 vb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrcmbp rcm ph2b vb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+cw1 outp vss 5f
+cw2 outn vss 5f
+cw3 foldp vss 3f
+cw4 foldn vss 3f
+cw5 tail vss 3f
+cw6 cmc vss 3f
+cw7 inp vss 3f
+cw8 inn vss 3f
+.ends ota1

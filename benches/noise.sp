@@ -42,9 +42,9 @@ cy2n y2n 0 20f
 * The reset sequence is taken as run to its end: the clock generator's state
 * nodes are driven to vddd, because a held clock leaves them any DC solution.
 vstate1 xclk.en vddd 0
-vstate2 xclk.cmfbdone vddd 0
-vstate3 xclk.rstdone vddd 0
-vstate4 xclk.latchdone vddd 0
+vstate2 xclk.cmfb_done vddd 0
+vstate3 xclk.rst_done vddd 0
+vstate4 xclk.latch_done vddd 0
 
 * Bench-only DC paths for the nodes that hold only charge. They are noiseless,
 * so they add nothing to the estimate, and their corners lie below 1 kHz, where

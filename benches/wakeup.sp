@@ -28,16 +28,16 @@ cdoutb doutb 0 20f
 
 .tran 5n 25u
 .save v(clk) v(pd) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.s1p) v(xmod.s1n) v(xmod.s2p) v(xmod.s2n)
-+ @m.xmod.xbias.IB1DEVICE[id] @m.xmod.xbias.IB2DEVICE[id] @m.xmod.xota1.TAILDEVICE[id] @m.xmod.xota2.TAILDEVICE[id]
++ @m.xmod.xota1.xib.msky130_fd_pr__pfet_01v8[id] @m.xmod.xota2.xib.msky130_fd_pr__pfet_01v8[id] @m.xmod.xota1.xtail.msky130_fd_pr__pfet_01v8[id] @m.xmod.xota2.xtail.msky130_fd_pr__pfet_01v8[id]
 
 .control
 run
 let clk = v(clk)
 let pd = v(pd)
-let ib1 = @m.xmod.xbias.IB1DEVICE[id]
-let ib2 = @m.xmod.xbias.IB2DEVICE[id]
-let tail1 = @m.xmod.xota1.TAILDEVICE[id]
-let tail2 = @m.xmod.xota2.TAILDEVICE[id]
+let ib1 = @m.xmod.xota1.xib.msky130_fd_pr__pfet_01v8[id]
+let ib2 = @m.xmod.xota2.xib.msky130_fd_pr__pfet_01v8[id]
+let tail1 = @m.xmod.xota1.xtail.msky130_fd_pr__pfet_01v8[id]
+let tail2 = @m.xmod.xota2.xtail.msky130_fd_pr__pfet_01v8[id]
 let y1cm = (v(xmod.y1p) + v(xmod.y1n)) / 2
 let y2cm = (v(xmod.y2p) + v(xmod.y2n)) / 2
 let s1cm = (v(xmod.s1p) + v(xmod.s1n)) / 2

@@ -5,8 +5,12 @@ import numpy as np
 from measure import wave
 
 
-def settle_time(waves, start, band):
-    """Time after start of the first sample after which every column stays within band of its last value."""
+def settle_time(waves, start, band, floor=0.0):
+    """Time after start of the first sample after which every column stays within band of its last value.
+
+    A column whose last value lies below floor in magnitude never started, so the
+    whole record after start is returned: a lower bound that fails any sane limit.
+    """
     time = waves["time"]
     names = [name for name in waves if name != "time"]
     if not names:
@@ -16,6 +20,8 @@ def settle_time(waves, start, band):
         raise wave.WaveError(f"no sample at or after {start:g} s")
     samples = np.array([waves[name][keep] for name in names])
     reference = samples[:, -1]
+    if np.any(np.abs(reference) < floor):
+        return float(time[-1] - start)
     if np.any(reference == 0):
         raise wave.WaveError("a watched value ends at zero, so a relative band has no meaning")
     index = wave.settle_index(samples, reference, band * np.abs(reference))
@@ -28,12 +34,13 @@ def parse(argv=None):
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--band", type=float, required=True)
     parser.add_argument("--name", required=True)
+    parser.add_argument("--floor", type=float, default=0.0, help="least final magnitude of a started column")
     return parser.parse_args(argv)
 
 
 def run(argv=None):
     args = parse(argv)
-    seconds = settle_time(wave.read(args.data), args.start, args.band)
+    seconds = settle_time(wave.read(args.data), args.start, args.band, args.floor)
     wave.report(args.name, seconds * 1e6)
 
 

@@ -57,7 +57,7 @@ def run(argv=None):
         seconds = wake_time(when, values[: len(watched)], start, args.band)
         wave.report(f"wake{number}_us", seconds * 1e6)
         for name, value in zip(names, values[:, -1]):
-            wave.report(f"{name}{number}_steady", value)
+            wave.report(f"steady{number}_{name}", value)
         worst = max(worst, seconds)
     wave.report("wake_us", worst * 1e6)
 

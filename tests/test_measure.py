@@ -64,6 +64,12 @@ def test_band_takes_the_slowest_in_either_order(tmp_path, taus):
     assert band.settle_time(waves, 1e-6, 0.01) == pytest.approx(150e-9 * np.log(80), abs=2e-9)
 
 
+def test_band_dead_column_reads_the_whole_record(tmp_path):
+    waves = wave.read(exponential(tmp_path, [100e-9], finals=[1e-9]))
+    assert band.settle_time(waves, 1e-6, 0.01, floor=1e-6) == pytest.approx(3e-6, abs=2e-9)
+    assert band.settle_time(waves, 1e-6, 0.01) == pytest.approx(100e-9 * np.log(80), abs=2e-9)
+
+
 def test_band_unsettled_fails(tmp_path):
     waves = wave.read(exponential(tmp_path, [2e-6], end=2e-6))
     waves["i0"][-1] *= 1.5

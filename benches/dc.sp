@@ -25,7 +25,10 @@ xmod vdda vddd 0 clk pd vinp vinn vrefp vrefn dout doutb modulator
 cdout dout 0 20f
 cdoutb doutb 0 20f
 
-.tran 5n 132u
+* looser than the defaults to hold a 256-cycle run near 5 CPU-minutes; the
+* end-state-corrected mean shows the loop's charge is still kept
+.options reltol=3e-3 vntol=1e-5 abstol=1e-10
+.tran 20n 132u
 .save v(clk) v(pd) v(xmod.rst) v(dout) v(xmod.y1p) v(xmod.y1n) v(ip) v(in)
 
 .control

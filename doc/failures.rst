@@ -10,3 +10,56 @@ Each failure met while designing biesd2, with its cause and the fix.
    * - Failure
      - Cause
      - Fix
+   * - sc1 input switches barely conducted near mid-rail at ss_cold
+     - Regular transmission gates (2 and 4 um) measured 70 kOhm at 0.8 V and
+       480 kOhm at 0.9 V at 1.62 V and -40 C, a time constant of up to 240 ns
+       on Cs1.
+     - lvt devices in every gate that passes a mid-rail voltage (input
+       sampling, output shorts, the Cd2 short, y1 sampling, the CMFB output
+       switches); under 6.5 kOhm.
+   * - CMFB capacitors cut off from the outputs at high frequency
+     - The same regular gates on the OTA outputs at 0.8 to 0.9 V.
+     - lvt output switches in both CMFBs.
+   * - y1 common mode 1.1% off at the release of rst at ss_cold
+     - The replica that sets the cmc preset had not settled by the end of
+       the preset.
+     - Replica current doubled to 10 uA in OTA1.
+   * - ss_cold bias never started after the supply ramp
+     - The start-up latch could power up in the state that holds the start
+       device off.
+     - A 9 um^2 MIM capacitor from the latch node to vdda sets its state
+       during the ramp.
+   * - Bias current spread of 12% (sigma) under mismatch
+     - lvt mirror devices without degeneration.
+     - About 0.1 V of source resistance on the PMOS mirror; 7%.
+   * - Start-up bench showed ringing that the circuit does not have
+     - Trapezoidal integration on the stiff start-up transient.
+     - The bench uses ``method=gear``.
+   * - Comparator offset above 1 mV with no mismatch
+     - The NAND and AOI gates of the SR latch loaded the two StrongARM
+       outputs unequally.
+     - Equal two-inverter buffers on both outputs.
+   * - Delayed-phase fall delay spread 2.2 to 2.9 times over the corners
+     - A plain long-channel delay is slowest at ss_hot and fastest at
+       ff_cold.
+     - A long NMOS in series with a stacked wide PMOS pull-up, whose
+       slowest corners differ.
+   * - No strict non-overlap between the phases and their complements
+     - The feedback NOR of the non-overlap generator switched as fast as the
+       phases.
+     - A stacked pull-up and a MOS capacitor on that NOR's output.
+   * - Noise estimate four times too high
+     - The first version referred the OTA's output noise in phase 2 to the
+       input through a1, but only the summing-node noise left on the
+       sampling capacitor stays in the integrator.
+     - The estimate takes the summing-node noise, as the ``noise`` deck
+       explains.
+   * - Loop benches found a metastable clock generator
+     - With the clock held, a DC solution leaves the reset flip-flops
+       anywhere; nodesets and a transient operating point did not fix it.
+     - The loop, CMFB and noise benches tie the flip-flop outputs to vddd and
+       print an error if a phase or reset is off its rail.
+   * - A 256-cycle dc run took 10.7 CPU-minutes at ss_cold
+     - Default tolerances and a 5 ns step limit.
+     - ``reltol=3e-3``, ``vntol=1e-5`` and a 20 ns step limit; the
+       end-state-corrected mean stays within 0.04% of the input.

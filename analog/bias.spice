@@ -1,8 +1,3 @@
-* bias: constant-gm (beta multiplier) current reference for the two OTAs
-* ib1 sinks 10 uA (ota1), ib2 sinks 5 uA (ota2), each through a cascoded NMOS
-* output into the OTA's PMOS diode; the core draws 5 uA more (tt).
-* pd high clamps every bias node and the cell draws only leakage.
-
 .subckt bias vdda vss pd ib1 ib2
 
 * local pd inverter

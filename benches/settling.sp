@@ -37,7 +37,7 @@ xclk vddd 0 clk pd q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn 
 cq q 0 20f
 cqb qb 0 20f
 
-.tran 0.2n 5.5u
+.tran 1n 5.5u
 .save v(ph2) v(y1p) v(y1n)
 
 .control

@@ -1,4 +1,4 @@
-bias start-up: supply ramp from 0 V in 10 us, pd held low
+biesd2 bias start-up: supply ramp from 0 V in 10 us, pd held low
 * The bias with its loads, the ib pins of ota1 and ota2. The ammeters read
 * ib1, ib2 and the bias's own supply, which is its core branches. The deck
 * writes them from the end of the ramp on; measure.band reads startup.dat.

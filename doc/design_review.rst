@@ -83,8 +83,13 @@ exercises the case. Where that bench is not yet met, the item stands in
      - Power-down leakage shares added up to exactly 1 uA, and a clock
        generator of minimum inverters alone leaks about 0.2 uA at ff, 85 C.
      - degrades margin
-     - 0.8 uA budget; long-channel or stacked delay devices; vdda and vddd are
-       separate, so each domain's current is printed.
+     - 0.8 uA budget; no chains of minimum inverters: the delayed phases come
+       from a poly resistor into a gate capacitor and the non-overlap from a
+       stacked pull-up, and every logic PMOS is 0.2 um long; vdda and vddd
+       are separate, so each domain's current is printed. The plan asked for
+       long-channel or stacked delay devices; with the kit's regular PMOS they
+       spread 2.2 times over the corners and missed the 2 to 5 ns window, so
+       the resistor took their place.
      - ``supply`` at ff_hot, from a transient with the clock stopped.
    * - 9
      - The 82 dB stretch row lies outside the noise budget at Cs1 = 0.5 pF.

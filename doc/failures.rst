@@ -63,3 +63,16 @@ Each failure met while designing biesd2, with its cause and the fix.
      - Default tolerances and a 5 ns step limit.
      - ``reltol=3e-3``, ``vntol=1e-5`` and a 20 ns step limit; the
        end-state-corrected mean stays within 0.04% of the input.
+   * - A straight swap of the clock generator's high-threshold PMOS for
+       regular ones left no margin on the delayed phases (2.17 to 4.95 ns)
+     - A stack of regular PMOS spreads 2.2 times over the corners.
+     - The delay is a poly resistor (res_high_po, about 36 kOhm) into a
+       120 fF gate capacitor, which spreads 1.3 times; 2.8 to 4.2 ns.
+   * - The comparator bench printed the minimum of q instead of 0 or 1
+     - ``>`` in a ``.control`` ``let`` is output redirection.
+     - ``gt``.
+   * - The comparator bench lost its first 1 mV decision
+     - Its reset was released while the clock was high, so the latch took
+       the pending decision.
+     - The bench releases the reset while the clock is low, as ``latchrst``
+       is in the modulator.

@@ -40,8 +40,8 @@ second stage's share of the in-band noise from `.noise`.
 ## Results
 
 All figures below are on the schematic (transistors), from one whole run,
-`signoff run signoff/biesd2.toml` at commit dfa1fe0, at the five corners of
-the configuration (tt; ss and ff at -40 C and 85 C, 1.62 V and 1.98 V). The
+`signoff run signoff/biesd2.toml` as `.ci/run` calls it through `make check`,
+in a clean clone at commit 3524ba3, at the five corners of the configuration (tt; ss and ff at -40 C and 85 C, 1.62 V and 1.98 V). The
 worst value over the corners is given with its corner. Rows not yet built are
 in `signoff/pending`.
 
@@ -52,7 +52,7 @@ in `signoff/pending`.
 | wakeup: bias currents, tail currents and output CMs within 1% | at most 2 us | 0.94 us | every corner | met |
 | wakeup_stretch | at most 1 us | 0.94 us | every corner | met (stretch) |
 | wakeup_mismatch, 10 seeds at tt | at most 2 us | 0.94 us | every seed | met |
-| settling, first-integrator step to 0.1% | at most 200 ns | 66.1 ns | ss_cold | met on the schematic; the extracted layout is pending |
+| settling, first-integrator step to 0.1% | at most 200 ns | 66.5 ns | ss_cold | met on the schematic; the extracted layout is pending |
 | phase_margin, OTA1, phase 2 | at least 60 deg | 86.7 deg | ff_cold | met on the schematic; the extracted layout is pending |
 | ota2_phase_margin, phase 2 | at least 60 deg | 87.4 deg | ff_hot | met |
 | active_current | at most 500 uA | 164 uA | tt | met |
@@ -65,7 +65,7 @@ in `signoff/pending`.
 | ota2_phase_margin_hold, phase 1 | at least 60 deg | 79.4 deg | ff_cold | met |
 | cmfb1_margin, OTA1 common-mode loop | at least 45 deg | 72.3 deg | ff_cold | met |
 | cmfb2_margin, OTA2 common-mode loop | at least 45 deg | 68.8 deg | ss_cold | met |
-| settling_low_cm, input CM 0.7 V | at most 200 ns | 69.1 ns | ss_cold | met |
+| settling_low_cm, input CM 0.7 V | at most 200 ns | 69.5 ns | ss_cold | met |
 | wakeup_running_clock, pd just after a counted edge | at most 2 us | 0.94 us | every corner | met |
 | clock_gap, 50% non-overlap | at most 15 ns | 6.30 ns | ss_hot | met |
 | clock_strict_gap, every switch signal | at least 0 ns | 0.54 ns | ff_cold | met |
@@ -88,32 +88,30 @@ startup row in the same run, as it must.
 
 Each ngspice run is one thread; signoff runs the corners side by side. The
 times below are the wall time of each run in the whole run above, on 8 cores
-with about eight runs at once, summed over the runs of each bench.
+with up to eight runs at once, summed over the runs of each bench.
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| dc | 15 | 131.5 | 25.0 (ff_cold) |
-| wakeup | 15 | 33.2 | 5.6 (ff_cold) |
-| settling | 6 | 21.2 | 3.7 (ff_cold) |
-| clocks | 5 | 5.6 | 1.2 |
-| cmfb | 5 | 3.2 | 1.0 |
-| comparator | 5 | 3.2 | 0.7 |
-| supply | 2 | 2.4 | 1.2 |
-| loop1, loop2 | 10 | 2.6 | 0.4 |
-| noise | 5 | 0.8 | 0.2 |
-| startup | 5 | 0.5 | 0.1 |
-| in all | | 204 | |
+| dc | 15 | 95.2 | 17.2 (ff_cold) |
+| wakeup | 15 | 21.7 | 4.4 (ff_cold) |
+| settling | 6 | 3.9 | 0.8 |
+| clocks | 5 | 2.9 | 0.6 |
+| comparator | 5 | 2.3 | 0.5 |
+| cmfb | 5 | 1.8 | 0.5 |
+| supply | 2 | 1.6 | 0.9 |
+| loop1, loop2 | 10 | 2.1 | 0.3 |
+| noise | 5 | 0.5 | 0.1 |
+| startup | 5 | 0.4 | 0.1 |
+| in all | | 132 | |
 
-The whole run took 34 minutes. A 256-cycle dc run at ss_cold took 4.7 to
-5.5 minutes there, and 4.8 CPU-minutes when timed alone (`/usr/bin/time` on
-`signoff sim`, a 40 us record scaled to 132 us). That meets the plan's 5
-CPU-minutes at ss_cold, but ff_cold misses it: each dc run there takes 24 to
-25 minutes, because the clock generator needs about 17 Newton iterations per
-time point at ff_cold against 5 at tt. The delay resistor, the MOS capacitors
-and the logic PMOS length were each ruled out by a swap; the cause is still
-open. The whole run also misses the plan's 170 CPU-minutes in all. Since this
-run the settling bench steps at 1 ns instead of 0.2 ns, which cuts its
-runs to about half a minute each at tt.
+The signoff part of the run took 23 minutes. A 256-cycle dc run at ss_cold
+took 3.7 to 4.4 minutes there, and 4.8 CPU-minutes when timed alone
+(`/usr/bin/time` on `signoff sim`, a 40 us record scaled to 132 us), within
+the plan's 5 CPU-minutes. ff_cold misses it: each dc run there takes about
+17 minutes, because the clock generator needs about 17 Newton iterations per
+time point at ff_cold against 5 at tt. Swapping the delay resistor, the MOS
+capacitors and the logic PMOS length each left that count unchanged; the
+cause is still open.
 
 ## Blocks
 

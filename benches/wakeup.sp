@@ -27,6 +27,10 @@ cdout dout 0 20f
 cdoutb doutb 0 20f
 
 .tran 5n 25u
+
+* ib1 and ib2 are read as the drain currents of the OTAs' ib diodes (xib), which carry
+* exactly what the bias sinks, and each tail as xtail's. These are inner device names:
+* a rename in ota1 or ota2 stops this run with "no such vector" rather than misread it.
 .save v(clk) v(pd) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.s1p) v(xmod.s1n) v(xmod.s2p) v(xmod.s2n)
 + @m.xmod.xota1.xib.msky130_fd_pr__pfet_01v8[id] @m.xmod.xota2.xib.msky130_fd_pr__pfet_01v8[id] @m.xmod.xota1.xtail.msky130_fd_pr__pfet_01v8[id] @m.xmod.xota2.xtail.msky130_fd_pr__pfet_01v8[id]
 

@@ -19,12 +19,9 @@ def settle_time(waves, start, band, floor=0.0):
     if not keep.any():
         raise wave.WaveError(f"no sample at or after {start:g} s")
     samples = np.array([waves[name][keep] for name in names])
-    reference = samples[:, -1]
-    if np.any(np.abs(reference) < floor):
+    if np.any(np.abs(samples[:, -1]) < floor):
         return float(time[-1] - start)
-    if np.any(reference == 0):
-        raise wave.WaveError("a watched value ends at zero, so a relative band has no meaning")
-    index = wave.settle_index(samples, reference, band * np.abs(reference))
+    index = wave.settle_index_relative(samples, band)
     return float(time[keep][index] - start)
 
 

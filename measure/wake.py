@@ -28,10 +28,7 @@ def sample(waves, names, start, steady_after, offset):
 
 def wake_time(when, values, start, band):
     """Time from start of the first sample after which every row stays within band (a share) of its last sample."""
-    steady = values[:, -1]
-    if np.any(steady == 0):
-        raise wave.WaveError("a watched value is zero in steady state")
-    index = wave.settle_index(values, steady, band * np.abs(steady))
+    index = wave.settle_index_relative(values, band)
     return float(when[index] - start)
 
 

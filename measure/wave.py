@@ -72,6 +72,14 @@ def settle_index(samples, reference, band):
     return int(late[-1]) + 1
 
 
+def settle_index_relative(samples, share):
+    """settle_index with each row's band a share of its last sample."""
+    last = samples[:, -1]
+    if np.any(last == 0):
+        raise WaveError("a watched value ends at zero, so a relative band has no meaning")
+    return settle_index(samples, last, share * np.abs(last))
+
+
 def report(name, value):
     if not math.isfinite(value):
         raise WaveError(f"{name} is not finite")

@@ -1,12 +1,12 @@
 .subckt clockgen_inv a y vddd vss wn=0.42 wp=1
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ sized by each instance
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ l=0.18, the l=0.15 bins from 0.84 um stall Newton below 0 C
 xp y a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ l=0.2 for leakage
 cw1 y vss 0.3f
 .ends clockgen_inv
 
 .subckt clockgen_nand2 a b y vddd vss wn=0.84 wp=1
-xna y a stack vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ twice the inverter for the stack
-xnb stack b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ twice the inverter for the stack
+xna y a stack vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ twice the inverter for the stack
+xnb stack b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ twice the inverter for the stack
 xpa y a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ l=0.2 for leakage
 xpb y b vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ l=0.2 for leakage
 cw1 y vss 0.5f
@@ -14,8 +14,8 @@ cw2 stack vss 0.2f
 .ends clockgen_nand2
 
 .subckt clockgen_nor2 a b y vddd vss wn=0.42 wp=2
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum width
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum width
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum width
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum width
 xpa stack a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ wide for the stack, l=0.2 for leakage
 xpb y b stack vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ wide for the stack, l=0.2 for leakage
 cw1 y vss 0.5f
@@ -41,7 +41,7 @@ cw2 s4 vss 0.2f
 .subckt clockgen_delay a y vddd vss
 xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
 xp1 mid a vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.2 for leakage
-xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall of y
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall of y
 xp2 top mid vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small beside the resistor
 xr top y vss sky130_fd_pr__res_high_po w=0.35 l=35 $ about 36 kOhm, with xc 3 ns to half rail
 xc vddd y vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverted over the whole rise, about 120 fF

@@ -25,23 +25,23 @@ xmod vdda vddd 0 clk pd vinp vinn vrefp vrefn dout doutb modulator
 cdout dout 0 20f
 cdoutb doutb 0 20f
 
-* looser than the defaults to hold a 256-cycle run near 5 CPU-minutes; the
-* end-state-corrected mean shows the loop's charge is still kept
-.options reltol=3e-3 vntol=1e-5 abstol=1e-10
+* default tolerances: looser ones let the comparator resolve against the sign of y2
+.options klu
 .tran 20n 132u
-.save v(clk) v(pd) v(xmod.rst) v(dout) v(xmod.y1p) v(xmod.y1n) v(ip) v(in)
+.save v(clk) v(pd) v(xmod.rst) v(xmod.clkc) v(dout) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(ip) v(in)
 
 .control
 run
 let clk = v(clk)
 let pd = v(pd)
 let rst = v(xmod.rst)
+let clkc = v(xmod.clkc)
 let dout = v(dout)
 let y1 = v(xmod.y1p) - v(xmod.y1n)
+let y2 = v(xmod.y2p) - v(xmod.y2n)
 let xin = (v(ip) - v(in)) / 0.9
-linearize clk pd rst dout y1 xin
 set wr_singlescale
 set wr_vecnames
-wrdata dc.dat clk pd rst dout y1 xin
+wrdata dc.dat clk pd rst clkc dout y1 y2 xin
 .endc
 .end

@@ -45,10 +45,30 @@ def bits(waves, edges):
     return np.where(levels > 0.5 * high, 1.0, -1.0)
 
 
+def decision_errors(waves, edges, decisions, threshold=10e-3, before=1e-9):
+    """Decisions that differ from the sign of y2 held just before the comparator's clock edge, where |y2| exceeds threshold."""
+    time = waves["time"]
+    y2 = wave.column(waves, "y2")
+    clkc = wave.column(waves, "clkc")
+    rises = wave.crossings(time, clkc, 0.5 * clkc.max(), rising=True)
+    errors = 0
+    worst = 0.0
+    for edge, decision in zip(edges, decisions):
+        fired = rises[(rises > edge) & (rises < edge + 0.25 * PERIOD)]
+        if fired.size == 0:
+            raise wave.WaveError(f"the comparator is not clocked after the edge at {edge:g} s")
+        held = wave.at(time, y2, fired[0] - before)
+        if abs(held) > threshold and np.sign(held) != decision:
+            errors += 1
+            worst = max(worst, abs(held))
+    return errors, worst
+
+
 def measure(waves, cycles):
     time = waves["time"]
     waited, edges = window(waves, cycles)
     decisions = bits(waves, edges[:-1])
+    errors, worst = decision_errors(waves, edges[:-1], decisions)
     y1 = wave.column(waves, "y1")
     y1_start = wave.at(time, y1, edges[0] + 0.3 * PERIOD)
     y1_end = wave.at(time, y1, edges[-1] + 0.3 * PERIOD)
@@ -65,6 +85,8 @@ def measure(waves, cycles):
         "corrected_error_pct": abs(corrected - applied) * 100,
         "y1_start_mv": y1_start * 1e3,
         "wake_cycles": float(waited),
+        "decision_errors": float(errors),
+        "decision_worst_mv": worst * 1e3,
     }
 
 

@@ -5,8 +5,12 @@ import numpy as np
 from measure import wave
 
 
-def settle_time(waves, output, phase, accuracy, after=0.0):
-    """Time from the first rise of phase after a given time until output stays within accuracy (a share of the step) of its last value."""
+def settle_time(waves, output, phase, accuracy, after=0.0, before=10e-9):
+    """Time from the first rise of phase after a given time until output stays within accuracy (a share of the step) of its last value.
+
+    The step starts from the output held before, ahead of the phase edge, because the edge's
+    own feedthrough kick is already under way at its 50% point.
+    """
     time = waves["time"]
     y = wave.column(waves, output)
     gate = wave.column(waves, phase)
@@ -15,7 +19,7 @@ def settle_time(waves, output, phase, accuracy, after=0.0):
     if rises.size == 0:
         raise wave.WaveError(f"{phase} never rises after {after:g} s")
     start = rises[0]
-    initial = wave.at(time, y, start)
+    initial = wave.at(time, y, start - before)
     final = y[-1]
     step = abs(final - initial)
     if step == 0:

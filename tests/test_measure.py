@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import band, dcmean, settle, wake, wave
+from measure import band, dcmean, noise, settle, wake, wave
 from tests import synth
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,12 +138,14 @@ def test_wake_command_reports_the_worse_event(tmp_path):
 
 # step settling
 
-def step_record(tmp_path, tau, sign=1.0, invert=False):
+def step_record(tmp_path, tau, sign=1.0, invert=False, kick=0.0):
     time = np.arange(0, 1e-6, 0.2e-9)
     ph2 = np.where(time >= 100e-9, 1.8, 0.0)
     if invert:
         ph2 = 1.8 - ph2
+    rising = np.clip((time - 99e-9) / 2e-9, 0, 1)
     y1 = -0.3 + sign * 0.34 * np.where(time < 100e-9, 0.0, 1 - np.exp(-(time - 100e-9) / tau))
+    y1 += kick * rising * np.exp(-np.maximum(time - 101e-9, 0) / 3e-9)
     return wave.read(synth.write(tmp_path / "step.dat", {"time": time, "ph2": ph2, "y1": y1}))
 
 
@@ -152,6 +154,12 @@ def test_settle_known_tau_either_sign(tmp_path, sign):
     seconds, step = settle.settle_time(step_record(tmp_path, 20e-9, sign), "y1", "ph2", 1e-3)
     assert seconds == pytest.approx(20e-9 * np.log(1000), abs=0.5e-9)
     assert step == pytest.approx(sign * 0.34, rel=1e-3)
+
+
+def test_settle_step_ignores_the_edge_kick(tmp_path):
+    seconds, step = settle.settle_time(step_record(tmp_path, 20e-9, kick=0.18), "y1", "ph2", 1e-3)
+    assert step == pytest.approx(0.34, rel=1e-3)
+    assert seconds == pytest.approx(20e-9 * np.log(1000), abs=1e-9)
 
 
 def test_settle_catches_factor_of_two(tmp_path):
@@ -180,6 +188,7 @@ def test_dc_mean_of_ideal_loop(tmp_path, x):
     assert figures["y1_start_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["wake_cycles"] == 2
     assert figures["input_fs"] == pytest.approx(x)
+    assert figures["decision_errors"] == 0
 
 
 def test_dc_mean_sign(tmp_path):
@@ -202,3 +211,116 @@ def test_dc_corrected_mean_catches_a1_factor_of_two(tmp_path, monkeypatch):
     waves = wave.read(synth.modulator(tmp_path / "dc.dat", 0.3))
     monkeypatch.setattr(dcmean, "A1", 0.5)
     assert dcmean.measure(waves, 256)["corrected_error_pct"] > 0.05
+
+
+# decisions against the sign of y2
+
+def test_dc_counts_flipped_decisions(tmp_path):
+    _, y2, _ = synth.loop(0.3, 256)
+    flips = [n for n in range(1, 256) if abs(y2[n]) * 0.9 > 0.02][:3]
+    figures = dcmean.measure(wave.read(synth.modulator(tmp_path / "dc.dat", 0.3, flips=flips)), 256)
+    assert figures["decision_errors"] == 3
+    assert figures["decision_worst_mv"] == pytest.approx(max(abs(y2[flips])) * 900, rel=1e-3)
+
+
+def test_dc_flip_below_the_offset_band_is_not_counted(tmp_path):
+    _, y2, _ = synth.loop(0.3, 256)
+    small = [n for n in range(1, 256) if 0 < abs(y2[n]) * 0.9 < 0.01]
+    assert small
+    figures = dcmean.measure(wave.read(synth.modulator(tmp_path / "dc.dat", 0.3, flips=small[:1])), 256)
+    assert figures["decision_errors"] == 0
+
+
+def test_dc_inverted_y2_makes_every_large_decision_wrong(tmp_path):
+    waves = wave.read(synth.modulator(tmp_path / "dc.dat", 0.05))
+    waves["y2"] = -waves["y2"]
+    _, y2, _ = synth.loop(0.05, 256)
+    large = int(np.sum(np.abs(y2[:256]) * 0.9 > 0.01))
+    assert dcmean.measure(waves, 256)["decision_errors"] == large
+
+
+def test_dc_without_y2_fails(tmp_path):
+    waves = wave.read(synth.modulator(tmp_path / "dc.dat", 0.05))
+    del waves["y2"]
+    with pytest.raises(wave.WaveError):
+        dcmean.measure(waves, 256)
+
+
+def test_dc_unclocked_comparator_fails(tmp_path):
+    waves = wave.read(synth.modulator(tmp_path / "dc.dat", 0.05))
+    waves["clkc"] = np.zeros_like(waves["clkc"])
+    with pytest.raises(wave.WaveError):
+        dcmean.measure(waves, 256)
+
+
+# 1/f part of an integrated noise summary
+
+def noise_summary(tmp_path, parts, extra=""):
+    """parts maps a device to its (1/f, thermal) rms parts; the device total is their root sum square."""
+    lines = []
+    total = 0.0
+    for device, (flicker_part, thermal_part) in parts.items():
+        device_total = np.hypot(flicker_part, thermal_part)
+        total += device_total**2
+        if device.startswith("r"):
+            lines += [f"onoise_total_{device} = {device_total:.10e}", f"onoise_total_{device}_1overf = {flicker_part:.10e}",
+                      f"onoise_total_{device}_thermal = {thermal_part:.10e}"]
+        else:
+            lines += [f"onoise_total.m.{device} = {device_total:.10e}", f"onoise_total.m.{device}.1overf = {flicker_part:.10e}",
+                      f"onoise_total.m.{device}.id = {thermal_part:.10e}"]
+    path = tmp_path / "summary.txt"
+    path.write_text(f"inoise_total = 1.0e+03\nonoise_total = {np.sqrt(total):.10e}\n" + "\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_noise_flicker_known_parts(tmp_path):
+    path = noise_summary(tmp_path, {"xsink": (3e-6, 1e-6), "xpair": (4e-6, 2e-6), "rbias": (0.0, 5e-7)})
+    assert noise.flicker(noise.contributions(path)) == pytest.approx(5e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [("xa", "xb"), ("xb", "xa")])
+def test_noise_flicker_adds_power_in_either_order(tmp_path, order):
+    parts = {"xa": (6e-6, 0.0), "xb": (8e-6, 1e-6)}
+    path = noise_summary(tmp_path, {name: parts[name] for name in order})
+    assert noise.flicker(noise.contributions(path)) == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_noise_command_prints_microvolts(tmp_path):
+    path = noise_summary(tmp_path, {"xsink": (3e-6, 1e-6), "xpair": (4e-6, 2e-6)})
+    out = subprocess.run([sys.executable, "-m", "measure.noise", str(path)], cwd=ROOT, capture_output=True,
+                         text=True, check=True).stdout
+    assert out.strip() == "flicker_uv = 5"
+
+
+def test_noise_summary_without_total_fails(tmp_path):
+    path = noise_summary(tmp_path, {"xsink": (3e-6, 1e-6)})
+    path.write_text(path.read_text().replace("onoise_total = ", "onoise_sum = "))
+    with pytest.raises(wave.WaveError):
+        noise.contributions(path)
+
+
+def test_noise_device_without_its_total_fails(tmp_path):
+    path = noise_summary(tmp_path, {"xsink": (3e-6, 1e-6), "xpair": (4e-6, 2e-6)})
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("onoise_total.m.xpair =")]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(wave.WaveError):
+        noise.flicker(noise.contributions(path))
+
+
+def test_noise_total_off_by_two_fails(tmp_path):
+    path = noise_summary(tmp_path, {"xsink": (3e-6, 1e-6)})
+    values = noise.contributions(path)
+    values["onoise_total"] *= 2
+    with pytest.raises(wave.WaveError):
+        noise.flicker(values)
+
+
+def test_noise_missing_or_garbled_summary_fails(tmp_path):
+    with pytest.raises(wave.WaveError):
+        noise.contributions(tmp_path / "absent.txt")
+    with pytest.raises(wave.WaveError):
+        noise.contributions(CASES / "garbled.dat")
+    done = subprocess.run([sys.executable, "-m", "measure.noise", str(CASES / "garbled.dat")], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "flicker_uv" not in done.stdout

@@ -1,7 +1,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test check clean
+CROSSED_CORNERS := ff_hot_low,ss_cold_high,sf_hot_low,sf_cold_high,fs_hot_low,fs_cold_high,ss_passives_low,ff_passives_high
+CROSSED_BENCHES := startup loop1 loop2 cmfb settling comparator clocks noise
+
+LAYOUT_CELLS := sc1
+
+.PHONY: all deps test layout check clean crossed
 
 all: deps
 	signoff sim signoff/biesd2.toml dc --corner tt
@@ -12,8 +17,23 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: test
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# magic exits 0 when the kit's start-up file fails, so the gds is checked for
+build/gds/%.gds: layout/%.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*.log; echo "$@ was not written" >&2; exit 1; }
+
+check: test layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
+
+crossed: deps
+	mkdir -p build
+	-signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 --out build/crossed > build/crossed.log 2>&1
+	tclsh crossed/table.tcl build/crossed/spec/values.csv $$(git rev-parse --short HEAD) $(CROSSED_BENCHES) > doc/crossed.rst

@@ -45,14 +45,4 @@ xm17 sump rst vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.
 xm18 sumn rst vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm19 outp rst outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outputs may rest anywhere, so both types, lvt for mid-rail
 xm20 outp rstb outn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads, with the metal3 bottom plates to substrate
-cw1 tp vss 3f
-cw2 tn vss 3f
-cw3 bp vss 12f
-cw4 bn vss 12f
-cw5 sump vss 4f
-cw6 sumn vss 4f
-cw7 outp vss 40f
-cw8 outn vss 40f
 .ends sc1

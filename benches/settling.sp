@@ -1,5 +1,10 @@
 biesd2 first-integrator settling: the largest step, phase 2 held to read the final value
 .param vicm=0.8
+.include $ROOT/analog/bias.spice
+.include $ROOT/analog/sc2.spice
+.include $ROOT/analog/ota2.spice
+.include $ROOT/analog/comparator.spice
+.include $ROOT/analog/clockgen.spice
 
 * supplies and references
 vdda vdda 0 {vdd}

@@ -28,20 +28,28 @@ cdoutb doutb 0 20f
 
 .tran 5n 25u
 
-* ib1 and ib2 are read as the drain currents of the OTAs' ib diodes (xib), which carry
-* exactly what the bias sinks, and each tail as xtail's. These are inner device names:
-* a rename in ota1 or ota2 stops this run with "no such vector" rather than misread it.
+* ib1 and ib2 are read as the drain currents of the bias cell's output cascodes (xmc1, xmc2),
+* which stays a schematic. Each tail current is read on a replica of the ota's tail device,
+* driven through unity-gain sources with the gate and drain voltages of the real one, because
+* an extracted ota renumbers its devices. The replica sizes must follow ota1 and ota2.
+erg1 rg1 0 xmod.ib1 0 1
+erd1 rd1 0 xmod.xota1.tail 0 1
+xrt1 rd1 rg1 vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.8 pd=122 ps=153
+erg2 rg2 0 xmod.ib2 0 1
+erd2 rd2 0 xmod.xota2.tail 0 1
+xrt2 rd2 rg2 vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=4 ad=4.35 as=6.52 pd=31.2 ps=46.7
 .save v(clk) v(pd) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.s1p) v(xmod.s1n) v(xmod.s2p) v(xmod.s2n)
-+ @m.xmod.xota1.xib.msky130_fd_pr__pfet_01v8[id] @m.xmod.xota2.xib.msky130_fd_pr__pfet_01v8[id] @m.xmod.xota1.xtail.msky130_fd_pr__pfet_01v8[id] @m.xmod.xota2.xtail.msky130_fd_pr__pfet_01v8[id]
++ @m.xmod.xbias.xmc1.msky130_fd_pr__nfet_01v8[id] @m.xmod.xbias.xmc2.msky130_fd_pr__nfet_01v8[id]
++ @m.xrt1.msky130_fd_pr__pfet_01v8[id] @m.xrt2.msky130_fd_pr__pfet_01v8[id]
 
 .control
 run
 let clk = v(clk)
 let pd = v(pd)
-let ib1 = @m.xmod.xota1.xib.msky130_fd_pr__pfet_01v8[id]
-let ib2 = @m.xmod.xota2.xib.msky130_fd_pr__pfet_01v8[id]
-let tail1 = @m.xmod.xota1.xtail.msky130_fd_pr__pfet_01v8[id]
-let tail2 = @m.xmod.xota2.xtail.msky130_fd_pr__pfet_01v8[id]
+let ib1 = @m.xmod.xbias.xmc1.msky130_fd_pr__nfet_01v8[id]
+let ib2 = @m.xmod.xbias.xmc2.msky130_fd_pr__nfet_01v8[id]
+let tail1 = @m.xrt1.msky130_fd_pr__pfet_01v8[id]
+let tail2 = @m.xrt2.msky130_fd_pr__pfet_01v8[id]
 let y1cm = (v(xmod.y1p) + v(xmod.y1n)) / 2
 let y2cm = (v(xmod.y2p) + v(xmod.y2n)) / 2
 let s1cm = (v(xmod.s1p) + v(xmod.s1n)) / 2

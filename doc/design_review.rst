@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was read by reviewers with no part in it, who were given only the
-requirements and the plan. Each finding below was worked as a concrete failing
-case by hand. The first thirteen came from the first reading; the last two from
-a second reading of the plan, also by hand, without simulation. The fix column
+requirements and the plan. Each of the first fifteen findings was worked as a
+concrete failing case by reading the plan and recomputing its budgets, without
+simulation: the first thirteen at the first reading, the next two at a second
+reading. Findings 16 to 20 came from a reading of the first landed netlists and
+benches, checked with short runs of the reviewer's own decks at one corner each. The fix column
 says what the design does now, and the last column names the bench or test that
 exercises the case. Where that bench is not yet met, the item stands in
 ``signoff/pending``.

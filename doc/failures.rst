@@ -61,8 +61,33 @@ Each failure met while designing biesd2, with its cause and the fix.
        print an error if a phase or reset is off its rail.
    * - A 256-cycle dc run took 10.7 CPU-minutes at ss_cold
      - Default tolerances and a 5 ns step limit.
-     - ``reltol=3e-3``, ``vntol=1e-5`` and a 20 ns step limit; the
-       end-state-corrected mean stays within 0.04% of the input.
+     - A 20 ns step limit. Looser tolerances (``reltol=3e-3``,
+       ``vntol=1e-5``) were tried as well and withdrawn: the mean hid
+       decisions taken against the sign of y2 (next row).
+   * - Comparator decisions against the sign of y2 in the whole-circuit run
+     - The dc deck's loosened tolerances: the loop corrects each wrong
+       decision, so the 256-cycle mean still met its row.
+     - Default tolerances in every whole-circuit deck, and the dc bench
+       counts each decision against the sign of y2 held before the
+       comparator's clock edge (``decision_errors``).
+   * - A dc run at ff_cold took three times the CPU of tt, with about 15
+       Newton iterations a time point
+     - The kit's nfet_01v8 bins at l = 0.15 um from w = 0.84 um, and every
+       nfet_01v8_lvt bin at l = 0.15 um, converge badly below 0 C at tt
+       and ff: an inverter chain with such NMOS took 13 iterations a time
+       point at ff, -40 C against 4 at 85 C. Found by halving the circuit
+       down to the clock generator and then to one inverter chain. The
+       delay resistor, the MOS capacitors, rshunt and gear had no effect.
+     - l = 0.18 um for those regular NMOS (two 2 um fingers for the
+       comparator's tail) and l = 0.25 um for every lvt NMOS, with the sc1
+       input switches widened to 3 um. A 12 us dc run at ff_cold now takes
+       6 iterations a time point, as at tt.
+   * - The settling figure moved with the supply (step_mv 521.6 at ff_hot
+       for a 337 mV step)
+     - The step's initial value was read at the 50% point of the ph2 rise,
+       where the edge's feedthrough kick is already under way.
+     - The initial value is read 10 ns before ph2 rises; a unit test
+       synthesises a kicked step.
    * - A straight swap of the clock generator's high-threshold PMOS for
        regular ones left no margin on the delayed phases (2.17 to 4.95 ns)
      - A stack of regular PMOS spreads 2.2 times over the corners.

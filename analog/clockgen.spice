@@ -81,7 +81,13 @@ xck ckb ck vddd vss clockgen_inv wn=0.64 wp=1.5
 xen vddd ckb ck pd en vddd vss clockgen_dff
 xcmfb en ck ckb pd cmfb_done vddd vss clockgen_dff
 xrst cmfb_done ck ckb pd rst_done vddd vss clockgen_dff
-xlatch rst_done ph2b_drive ph2_drive pd latch_done vddd vss clockgen_dff
+
+* comparator preset released in the first phase 2 after rst falls, then held by a static
+* latch: a flip-flop re-clocked every cycle upset its held state in a whole-circuit run
+xlatchs rst_done ckb latch_setb vddd vss clockgen_nand2
+xlatchsi latch_setb latch_set vddd vss clockgen_inv
+xlatchq pd latch_hold latch_done vddd vss clockgen_nor2
+xlatchh latch_done latch_set latch_hold vddd vss clockgen_nor2
 
 * non-overlap
 xoff1 ck en ph1_off vddd vss clockgen_nand2

@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSED_CORNERS := ff_hot_low,ss_cold_high,sf_hot_low,sf_cold_high,fs_hot_low,fs_cold_high,ss_passives_low,ff_passives_high
 CROSSED_BENCHES := startup loop1 loop2 cmfb settling comparator clocks noise
 
-LAYOUT_CELLS := sc1
+LAYOUT_CELLS := ota1 sc1
 
-.PHONY: all deps test layout check clean crossed
+.PHONY: all deps test layout plots check clean crossed
 
 all: deps
 	signoff sim signoff/biesd2.toml dc --corner tt
@@ -26,6 +26,11 @@ build/gds/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; echo "$@ was not written" >&2; exit 1; }
+
+# layout pictures for the documents, committed; klayout's python module is needed
+plots: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/ota1.gds doc/layout_ota1.png
+	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/sc1.gds doc/layout_sc1.png
 
 check: test layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -105,13 +105,4 @@ xrcmcn rcm ph1 cmc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 xrcmcp rcm ph1b cmc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrcmbn rcm ph2 vb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrcmbp rcm ph2b vb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-cw1 outp vss 5f
-cw2 outn vss 5f
-cw3 foldp vss 3f
-cw4 foldn vss 3f
-cw5 tail vss 3f
-cw6 cmc vss 3f
-cw7 inp vss 3f
-cw8 inn vss 3f
 .ends ota1

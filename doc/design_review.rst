@@ -148,3 +148,53 @@ exercises the case. Where that bench is not yet met, the item stands in
        ``pd`` just after a counted (falling) edge; ``wake_us`` is the worse of
        the two.
      - ``wakeup`` (``wake1_us``, ``wake2_us``, ``wake_us``).
+   * - 16
+     - The ``noise`` bench integrated the first summing node from 1 kHz and
+       divided all of it by the oversampling ratio, as if the 1/f noise were
+       white once sampled. The Cs1 top plate moves between vrefn and the
+       summing node, with no correlated double sampling, so the in-band part
+       reaches the input one to one: 28.3 uV at tt from a direct integral,
+       about 47 uV in all at tt and 51 uV at ss_hot, 75.5 dB at ss_hot with
+       quantization noise.
+     - verification gap that hides a failing row
+     - The bench integrates 30 Hz to 7.8125 kHz directly, adds the sampled
+       part (2kT/Cs1 and the wideband summing-node noise over the
+       oversampling ratio), and prints ``inband_uv`` and its 1/f part
+       ``flicker_uv``; the second integrator is counted the same way.
+     - ``noise`` at every corner: project rows ``noise_inband`` (37 uV),
+       ``noise_inband_stretch`` (24 uV) and ``noise_share``; unit tests of
+       ``measure/noise.py``.
+   * - 17
+     - OTA1's NMOS folding sinks (40 uA at a vdsat of 0.09 V, gm above the
+       input pair's) gave 89% of the in-band power, nearly all 1/f, and 40%
+       of the sampled wideband part at ss_hot.
+     - blocks the SNDR row
+     - OTA1_FIX
+     - ``noise``, ``settling``, ``loop1``, ``cmfb``, ``wakeup`` and ``supply``
+       at every corner.
+   * - 18
+     - The loop2, cmfb and noise benches held OTA2's summing-node CM at
+       0.45 V, while the running circuit settles at 0.41 V.
+     - verification gap (minor)
+     - The held-phase benches share one include (``benches/held.inc``) whose
+       DC paths hold the second summing node at 0.41 V.
+     - Operating points of ``loop2``, ``cmfb`` and ``noise``.
+   * - 19
+     - The settling measurement read the step's initial value at the 50%
+       point of the ph2 rise, where the feedthrough kick is already under
+       way: step_mv 521.6 at ff_hot for a 337 mV step, a 0.1% band 1.5 times
+       too wide.
+     - verification gap
+     - The initial value is read 10 ns before ph2 rises.
+     - ``settling`` at every corner (``step_mv``); a unit test with a kicked
+       step edge.
+   * - 20
+     - The dc deck's options (reltol=3e-3, vntol=1e-5, abstol=1e-10) made the
+       comparator resolve against the sign of y2: 13 of 78 decisions with
+       |y2| above 10 mV in a -6 dBFS run at tt, 500 of 4,096 over a long run
+       (67.8 dB noise-free SNDR against 85.0 dB at default tolerances), and
+       still 58 at default tolerances. The 256-cycle mean hid all of it.
+     - verification gap that hides a failing row
+     - DECISION_FIX
+     - ``dc`` at every corner and input: project row ``decision_errors`` at
+       most 0; unit tests of the count.

@@ -122,7 +122,7 @@ set bands {
     g3 {inn inp}
     s3 {tail foldp foldn}
     g4 {inp inn}
-    s4 {foldn foldp tail}
+    s4 {foldp foldn tail}
     g5 {vcn rst rstb ph1 ph2}
     s5 {{outp outn} {foldp foldn} vbn rx vcn ny vb qx cmc rcm {spa sna} {spb snb} {rpa rna} {rpb rnb} vrefp vrefn}
     g6 {vbn vcn pd}

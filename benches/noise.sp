@@ -7,10 +7,11 @@ biesd2 in-band noise referred to the input, an estimate from .noise
 * double sampling, so the summing-node noise inside the band reaches the input one to one and
 * is integrated directly; the rest folds into the band and divides by the oversampling ratio,
 * together with the phase-1 kT/C of Cs1. The second integrator counts the same way, referred
-* to the input through the first integrator's gain: at most (2 pi fb/fs)/a1 in band, and the
-* pi^2/(3 a1^2 osr^3) weighting for what folds.
+* to the input through the first integrator's gain: its in-band spectrum weighted by
+* (2 pi f/fs)^2/a1^2, and the pi^2/(3 a1^2 osr^3) weighting for what folds.
 
 .control
+* plots noise1 to noise8: the spectrum, then the totals, of each run in turn
 noise v(s1p,s1n) vin dec 20 30 7.8125k 1
 let direct = onoise_total
 set direct1 = $&direct
@@ -19,8 +20,6 @@ noise v(s1p,s1n) vin dec 20 7.8125k 10g 1
 let wide = onoise_total
 set wide1 = $&wide
 noise v(s2p,s2n) vin dec 20 30 7.8125k 1
-let direct = onoise_total
-set direct2 = $&direct
 noise v(s2p,s2n) vin dec 20 7.8125k 10g 1
 let wide = onoise_total
 set wide2 = $&wide
@@ -35,11 +34,17 @@ let fb = 7.8125k
 let fs = 2meg
 let kt = boltz*($temp + 273.15)
 
+setplot noise5
+let shaped = onoise_spectrum^2*(2*pi*frequency/noise8.fs/noise8.a1)^2
+let running = integ(shaped)
+let last = running[length(running) - 1]
+set direct2 = $&last
+setplot noise8
+
 let ktc1 = 2*kt/cs1
 let stage1 = $direct1^2 + (ktc1 + $wide1^2)/osr
 let share2 = (cs2 + cd2)/cs2
-let edge = 2*pi*fb/fs/a1
-let stage2 = (share2*$direct2*edge)^2 + (2*kt/cs2 + 2*kt*cd2/cs2^2 + (share2*$wide2)^2)*pi^2/(3*a1^2*osr^3)
+let stage2 = share2^2*$direct2 + (2*kt/cs2 + 2*kt*cd2/cs2^2 + (share2*$wide2)^2)*pi^2/(3*a1^2*osr^3)
 let stage2_share_pct = 100*stage2/stage1
 let inband_uv = 1e6*sqrt(stage1 + stage2)
 let direct1_uv = 1e6*$direct1

@@ -84,22 +84,22 @@ set devices {
     xrrpbn nfet_01v8       1      0.18  1  n1 l  ph2   vrefn rpb
     xrrnbn nfet_01v8       1      0.18  1  n1 r  ph2   rnb   vrefn
 
-    xrb    nfet_01v8       16     1.5   2  n2 c  vbn   vss   rx
-    xqb    nfet_01v8       16     1.5   2  n2 c  vbn   vss   qx
-    xpn    nfet_01v8       8      1.5   1  n2 c  vbn   vcp   vss
+    xrb    nfet_01v8       16     2     2  n2 c  vbn   degr  rx
+    xqb    nfet_01v8       16     2     2  n2 c  vbn   degr  qx
+    xpn    nfet_01v8       8      2     1  n2 c  vbn   vcp   degr
     xnc    nfet_01v8       1      2     1  n2 c  vcn   ny    vss
     xkvbn  nfet_01v8       0.42   0.5   1  n2 c  pd    vbn   vss
     xkvcn  nfet_01v8       0.42   0.5   1  n2 c  pd    vcn   vss
     xpd2   nfet_01v8       0.42   1     1  n2 c  pd    pdb   vss
-    xsinkp nfet_01v8       64     1.5   8  n2 l  vbn   vss   foldp
-    xsinkn nfet_01v8       64     1.5   8  n2 r  vbn   vss   foldn
+    xsinkp nfet_01v8       64     2     8  n2 l  vbn   degp  foldp
+    xsinkn nfet_01v8       64     2     8  n2 r  vbn   degn  foldn
 }
 
 # input pair: xin1 (inp, drain foldn) and xin2 (inn, drain foldp)
 set pair_model pfet_01v8_lvt
-set pair_w 30
-set pair_l 0.7
-set pair_nf 6
+set pair_w 96
+set pair_l 0.5
+set pair_nf 16
 
 # cmfb capacitors, inner to outer, each left one followed by its mirror: name side w l top bottom
 set capacitors {
@@ -111,6 +111,15 @@ set capacitors {
     xcrna r 6.5 6.5 rcm rna
     xcrpb l 6.5 6.5 rcm rpb
     xcrnb r 6.5 6.5 rcm rnb
+    xcln  l 13.56 13.56 outn outp
+    xclp  r 13.56 13.56 outp outn
+}
+
+# degeneration resistors, res_high_po in their own substrate ring: name side w l top bottom
+set resistors {
+    xdegr c 0.69 3.9 degr vss
+    xdegp l 0.69 2   degp vss
+    xdegn r 0.69 2   degn vss
 }
 
 # routing bands, each track listed top to bottom; nets sharing a track sit on opposite sides
@@ -126,7 +135,9 @@ set bands {
     g5 {vcn rst rstb ph1 ph2}
     s5 {{outp outn} {foldp foldn} vbn rx vcn ny vb qx cmc rcm {spa sna} {spb snb} {rpa rna} {rpb rnb} vrefp vrefn}
     g6 {vbn vcn pd}
-    s6 {vss {foldp foldn} rx qx vcp ny vbn vcn pdb}
+    s6 {vss {foldp foldn} rx qx vcp ny vbn vcn pdb degr {degp degn}}
+    g7 {degr {degp degn}}
+    s7 {vss}
 }
 
 # vertical metal3 lanes, in lane pitches from the axis; nets on one lane never overlap in height
@@ -136,6 +147,7 @@ set lanes {
     rst -8   rstb 8   vrefp -9  vrefn 9
     ib -1    qy 1     srcp -2   srcn 2
     rx -1    qx 1     ny 0
+    degp -1  degn 1   degr 0
 }
 
 set ports {vdda vss inp inn outp outn cmc ib pd rst rstb ph1 ph1b ph2 ph2b vrefp vrefn}
@@ -151,6 +163,8 @@ set track_width 0.32
 set lane_pitch 0.8
 set lane_width 0.4
 set cap_gap 1.6
+set bus_pitch 1.5
+set resistor_gap 1.2
 set bus_width 1.0
 set stub_width 0.23
 set contact_size [dict get $sky130::ruleset contact_size]
@@ -219,6 +233,21 @@ proc make_cap {name w l} {
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
         [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
     set dev($name,plate) [layer_bbox mimcap]
+    set dev($name,cell) [cell_bbox]
+    popstack
+    set dev($name,cellname) ota1_$name
+}
+
+proc make_res {name w l} {
+    global dev
+    set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    if {[info commands ${generator}_draw] eq ""} {
+        error "no res_high_po generator for w=$w"
+    }
+    cellname create ota1_$name
+    pushstack ota1_$name
+    ${generator}_draw [dict merge [${generator}_defaults] [list w $w l $l guard 0]]
+    set dev($name,ends) [layer_bbox metal1]
     set dev($name,cell) [cell_bbox]
     popstack
     set dev($name,cellname) ota1_$name
@@ -404,9 +433,9 @@ proc ring_outer {} {
 }
 
 proc build {} {
-    global devices dev pair_model pair_w pair_l pair_nf capacitors lanes lane_pitch \
+    global devices dev pair_model pair_w pair_l pair_nf capacitors resistors lanes lane_pitch \
         lane_width ports track points vias1 track_width ring_margin group_gap cap_gap \
-        bus_width row_members row_gap
+        bus_width bus_pitch row_members row_gap
 
     set vias1 {}
     set vias2 {}
@@ -424,6 +453,9 @@ proc build {} {
     foreach key {diff poly_contact cell nf cellname} {set dev(pair2,$key) $dev(pair1,$key)}
     foreach {name side w l top bottom} $capacitors {
         make_cap $name $w $l
+    }
+    foreach {name side w l top bottom} $resistors {
+        make_res $name $w $l
     }
 
     # floorplan, top to bottom
@@ -472,6 +504,11 @@ proc build {} {
     set y [row n2 $y]
     set y [band s6 $y]
     set n_bottom [expr {$y - $ring_margin}]
+    set y [expr {$n_bottom - $ring_margin}]
+    set y [band g7 $y]
+    set y [resistor_row n3 $y]
+    set y [band s7 $y]
+    set r_bottom [expr {$y - $ring_margin}]
 
     # transistor wiring
     set bands_of {p1 {g1 s1} p2 {g2 s2} n1 {g5 s5} n2 {g6 s6}}
@@ -481,8 +518,13 @@ proc build {} {
     }
     wire_pair pair1 g3 s3 0
     wire_pair pair2 g4 s4 1
+    foreach {name side w l top bottom} $resistors {
+        stub g7 $top $dev($name,x) [expr {$dev($name,end_top) - 0.1}]
+        stub s7 $bottom $dev($name,x) [expr {$dev($name,end_bottom) + 0.1}]
+    }
 
-    # guard rings: vdda around each pmos row, tail around the input pair, vss around each nmos row
+    # guard rings: vdda around each pmos row, tail around the input pair, vss around each nmos
+    # row and the resistors
     set half [expr {[rows_half_width {p1 p2}] + $ring_margin}]
     guard_ring -$half $p_middle $half $p_top nsd nsc nwell
     guard_ring -$half $p_bottom $half $p_middle nsd nsc nwell
@@ -492,12 +534,13 @@ proc build {} {
     set i_half $half
     guard_ring -$half $i_bottom $half $i_top nsd nsc nwell
     foreach band {s3 s4} {ring_tap $band tail -$half; ring_tap $band tail $half}
-    set half [expr {[rows_half_width {n1 n2}] + $ring_margin}]
+    set half [expr {[rows_half_width {n1 n2 n3}] + $ring_margin}]
     guard_ring -$half $n_middle $half $n_top psd psc psub
     guard_ring -$half $n_bottom $half $n_middle psd psc psub
+    guard_ring -$half $r_bottom $half $n_bottom psd psc psub
     ring_joint $half $n_middle
-    ring_tap s6 vss -$half
-    ring_tap s6 vss $half
+    ring_joint $half $n_bottom
+    foreach band {s6 s7} {ring_tap $band vss -$half; ring_tap $band vss $half}
 
     # cmfb capacitors beside the input pair, the left ones mirrored
     set lane_edge 0
@@ -577,17 +620,20 @@ proc build {} {
         }
     }
 
-    # capacitor top plates: sense to a cmc bus above, refresh to an rcm bus below
-    set bus_y(cmc) [expr {$zone_top + 1.5}]
-    set bus_y(rcm) [expr {$zone_bottom - 1.5}]
-    foreach net {cmc rcm} {set bus_x($net) [list $lane_x($net)]}
+    # capacitor top plates: sense and the load on outp to buses above, refresh and the load
+    # on outn to buses below; the loads sit outermost so that no bus crosses another's drop
+    set bus_y(cmc) [expr {$zone_top + $bus_pitch}]
+    set bus_y(outp) [expr {$zone_top + 2 * $bus_pitch}]
+    set bus_y(rcm) [expr {$zone_bottom - $bus_pitch}]
+    set bus_y(outn) [expr {$zone_bottom - 2 * $bus_pitch}]
+    foreach net [array names bus_y] {set bus_x($net) [list $lane_x($net)]}
     foreach {name side w l top bottom} $capacitors {
         set x $dev($name,plate_x)
         set plate_y [expr {($dev($name,plate_y0) + $dev($name,plate_y1)) / 2.0}]
         rect metal4 [expr {$x - $bus_width / 2.0}] $plate_y [expr {$x + $bus_width / 2.0}] $bus_y($top)
         lappend bus_x($top) $x
     }
-    foreach net {cmc rcm} {
+    foreach net [array names bus_y] {
         set x0 [expr {[tcl::mathfunc::min {*}$bus_x($net)] - $bus_width / 2.0}]
         set x1 [expr {[tcl::mathfunc::max {*}$bus_x($net)] + $bus_width / 2.0}]
         rect metal4 $x0 [expr {$bus_y($net) - $bus_width / 2.0}] $x1 [expr {$bus_y($net) + $bus_width / 2.0}]
@@ -660,6 +706,35 @@ proc wire_pair {name gate_band sd_band swap} {
         rect metal1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
         rect metal1 [expr {$x - 0.115}] [expr {$dev($name,top) - 0.05}] [expr {$x + 0.115}] $y
     }
+}
+
+# resistors stand upright with their tops aligned, the centre one on the axis and each
+# left one mirrored by the right one after it
+proc resistor_row {name y} {
+    global resistors dev resistor_gap row_gap row_members
+    set pitch 0
+    set height 0
+    foreach {device side w l top bottom} $resistors {
+        lassign $dev($device,cell) cx0 cy0 cx1 cy1
+        set pitch [expr {max($pitch, $cx1 - $cx0 + $resistor_gap)}]
+        set height [expr {max($height, $cy1 - $cy0)}]
+    }
+    set cell_top [expr {$y - $row_gap}]
+    set step 0
+    set row_members($name) {}
+    foreach {device side w l top bottom} $resistors {
+        if {$side eq "l"} {incr step}
+        set x [expr {[dict get {c 0 l -1 r 1} $side] * $step * $pitch}]
+        lassign $dev($device,cell) cx0 cy0 cx1 cy1
+        lassign $dev($device,ends) ex0 ey0 ex1 ey1
+        set oy [expr {$cell_top - $cy1}]
+        place $device [expr {$x - ($cx0 + $cx1) / 2.0}] $oy
+        lappend row_members($name) $device
+        set dev($device,x) $x
+        set dev($device,end_top) [expr {$oy + $ey1}]
+        set dev($device,end_bottom) [expr {$oy + $ey0}]
+    }
+    return [expr {$cell_top - $height - $row_gap}]
 }
 
 proc pair_row {name y} {

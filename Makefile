@@ -38,7 +38,7 @@ check: test layout
 clean:
 	rm -rf build
 
-crossed: deps layout
+crossed: deps
 	mkdir -p build
-	-signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 --out build/crossed > build/crossed.log 2>&1
+	-signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --schematic --corner $(CROSSED_CORNERS) -j 4 --out build/crossed > build/crossed.log 2>&1
 	tclsh crossed/table.tcl build/crossed/spec/values.csv $$(git rev-parse --short HEAD) $(CROSSED_BENCHES) > doc/crossed.rst

@@ -5,17 +5,19 @@ xpd1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 
 xpd2 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input pair
-xin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3  $ 30x0.7 = 21 um^2 for flicker, gm/id 11 at 20 uA
-xin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=6 ad=4.35 as=5.8 pd=31.7 ps=42.3  $ body on the tail keeps the source below 1.35 V at ss_cold
+xin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22  $ gm/id 15 at 20 uA, so every other device's noise counts for less
+xin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22  $ body on the tail keeps the source below 1.35 V at ss_cold
 xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.8 pd=122 ps=153  $ 40 uA, four ib units
 
 * folding sinks and cascodes
-xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9  $ 40 uA, vdsat 0.09 V
+xsinkp foldp vbn degp vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ 40 uA; l=2 only, the gate area on vbn sets the wake-up
+xdegp degp vss vss sky130_fd_pr__res_high_po w=0.69 l=2  $ 1.47 kOhm, 60 mV: gm R near 1 quarters the sink's flicker
 xncasp outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7  $ 20 uA, l=1.5 for gain
 xpcasp outp vcp srcp vdda sky130_fd_pr__pfet_01v8 w=45 l=1 nf=6 ad=6.52 as=8.7 pd=46.7 ps=62.3  $ 20 uA, vdsat 0.12 V
 xtopp srcp ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ fixed 10 uA of the 20 uA source
 xcmp srcp cmc vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ cmfb-controlled 10 uA
-xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9  $ 40 uA, vdsat 0.09 V
+xsinkn foldn vbn degn vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xdegn degn vss vss sky130_fd_pr__res_high_po w=0.69 l=2
 xncasn outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7  $ 20 uA, l=1.5 for gain
 xpcasn outn vcp srcn vdda sky130_fd_pr__pfet_01v8 w=45 l=1 nf=6 ad=6.52 as=8.7 pd=46.7 ps=62.3  $ 20 uA, vdsat 0.12 V
 xtopn srcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ fixed 10 uA of the 20 uA source
@@ -27,15 +29,16 @@ xib ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6
 * sink reference
 xrp vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ 10 uA
 xrc vbn vcn rx vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xrb rx vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ sink density, its vds held equal to the sinks by xrc
+xrb rx vbn degr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ sink density, its vds held equal to the sinks by xrc
+xdegr degr vss vss sky130_fd_pr__res_high_po w=0.69 l=3.9  $ 2.36 kOhm under xrb, xqb and xpn: the sinks' 60 mV at their 25 uA
 
 * nmos cascode bias
 xnp vcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ 5 uA
 xnd vcn vcn ny vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xnc ny vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ triode, about 0.2 V across the sinks
+xnc ny vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ triode, about 0.2 V across each sink and its resistor
 
 * pmos cascode bias
-xpn vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 5 uA
+xpn vcp vbn degr vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 5 uA
 xpd vcp vcp py vdda sky130_fd_pr__pfet_01v8 w=11.25 l=1 nf=1 ad=3.26 as=3.26 pd=23.1 ps=23.1
 xpc py vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ triode, about 0.25 V across the top sources
 
@@ -43,7 +46,7 @@ xpc py vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.4 nf=1 ad=0.435 as=0.435 
 xqa qy vb vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6  $ 10 uA at the top-source density, for a fast preset
 xqd vb vcp qy vdda sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=1 ad=6.52 as=6.52 pd=45.6 ps=45.6
 xqc vb vcn qx vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xqb qx vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 10 uA at the sink density
+xqb qx vbn degr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA at the sink density
 
 * power-down clamps
 xkib ib pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -105,4 +108,9 @@ xrcmcn rcm ph1 cmc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 xrcmcp rcm ph1b cmc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrcmbn rcm ph2 vb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrcmbp rcm ph2b vb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output load
+* across the outputs, so it narrows the differential noise bandwidth and leaves the cmfb loop alone
+xclp outp outn sky130_fd_pr__cap_mim_m3_1 w=13.56 l=13.56  $ 0.375 pF each, 0.75 pF across: settling to 0.1% in 125 ns at ss_cold
+xcln outn outp sky130_fd_pr__cap_mim_m3_1 w=13.56 l=13.56
 .ends ota1

@@ -169,7 +169,12 @@ exercises the case. Where that bench is not yet met, the item stands in
        input pair's) gave 89% of the in-band power, nearly all 1/f, and 40%
        of the sampled wideband part at ss_hot.
      - blocks the SNDR row
-     - OTA1_FIX
+     - OTA1 redesigned at the cause: each sink sits on a 1.47 kOhm
+       res_high_po degeneration resistor (gm R near 1) at l = 2 um, the input
+       pair is larger and at a higher gm/Id (w = 96 um, l = 0.5 um, gm/Id about
+       15), so every other device's noise counts for less, and two 0.375 pF MIM
+       capacitors across the outputs narrow the differential noise bandwidth.
+       Cs1 stays at 0.5 pF.
      - ``noise``, ``settling``, ``loop1``, ``cmfb``, ``wakeup`` and ``supply``
        at every corner.
    * - 18
@@ -195,6 +200,14 @@ exercises the case. Where that bench is not yet met, the item stands in
        (67.8 dB noise-free SNDR against 85.0 dB at default tolerances), and
        still 58 at default tolerances. The 256-cycle mean hid all of it.
      - verification gap that hides a failing row
-     - DECISION_FIX
+     - Every whole-circuit deck runs at the default tolerances; the dc deck
+       tightens the charge tolerance to 1e-15 C, because the comparator's
+       regenerating nodes hold a few fF and at the default 1e-14 C the step
+       over a decision was not controlled (a standalone comparator with a
+       20 ns step limit then alternated its decision under a steady 16 mV
+       input). The other cause was in the circuit: OTA2's CMFB refresh
+       capacitors joined the outputs at the start of phase 1, just as the
+       comparator decided on y2; they now join in phase 2. The dc bench counts
+       each decision against the sign of y2.
      - ``dc`` at every corner and input: project row ``decision_errors`` at
        most 0; unit tests of the count.

@@ -70,6 +70,38 @@ Each failure met while designing biesd2, with its cause and the fix.
      - Default tolerances in every whole-circuit deck, and the dc bench
        counts each decision against the sign of y2 held before the
        comparator's clock edge (``decision_errors``).
+   * - Decisions against the sign of y2 remained at default tolerances (1 in
+       300 at tt in a 160 us run of the dc deck with a -6 dBFS tone)
+     - Two causes. OTA2's CMFB refresh capacitors joined the outputs at the
+       start of phase 1, as the comparator decided, and their charge sharing
+       shrank y2. And at the default charge tolerance (1e-14 C) the
+       comparator's few-fF regenerating nodes escaped the step control, so a
+       step near a nanosecond spanned the decision: a standalone comparator
+       with a 20 ns step limit alternated its decision under a steady 16 mV
+       input.
+     - OTA2's refresh moved to phase 2, and ``chgtol=1e-15`` in the dc deck.
+       The same tone run then gave no decision against y2 in 314 cycles.
+       ``method=gear`` also cleared them at twice the CPU time; 100 fF
+       capacitors on the comparator inputs made it worse (12 errors).
+   * - The comparator preset (``latchrst``) rose for a cycle in the middle of a
+       tone run, forcing q = 1
+     - The flip-flop that releases the preset was clocked by every phase 2
+       and lost its held state once, at the default charge tolerance.
+     - The release is a static set-reset latch, set in the first phase 2
+       after ``rst`` falls and cleared by ``pd``, with no clock after that.
+   * - The wake-up figure rose to 4.4 us at tt when each tail was read as its
+       node voltage
+     - OTA2's tail node follows its summing node, which moves from vrefn to
+       its working 0.41 V at 26% a cycle, while the tail current settles in
+       under a microsecond.
+     - Each tail current is read on a replica of the tail device, driven with
+       the gate and drain voltages of the real one.
+   * - The second integrator's noise share rose to 23% once OTA1 was quiet
+     - Its in-band 1/f noise had been referred through the first
+       integrator's gain at the band edge, which overstates 1/f noise by about
+       ten times.
+     - The bench weights the in-band spectrum by (2 pi f/fs)^2/a1^2 at each
+       frequency.
    * - A dc run at ff_cold took three times the CPU of tt, with about 15
        Newton iterations a time point
      - The kit's nfet_01v8 bins at l = 0.15 um from w = 0.84 um, and every

@@ -28,14 +28,23 @@ sampling in phase 1 and integrating in phase 2:
 
 Full scale is the differential reference, vrefp - vrefn = 0.9 V.
 
-## Capacitor scaling
+## Capacitor scaling and noise
 
 The first integrator's sampling capacitor is sized from kT/C at 85 C: about
 0.12 pF keeps its in-band noise at 50 uV rms for a -6 dBFS tone, and 0.5 pF is
 used for margin. Noise entering at the second integrator reaches the input
 divided by the first integrator's in-band gain, so Cs2 is a fifth of Cs1 and
-OTA2 runs at about a quarter of OTA1's current. The `noise` bench estimates the
-second stage's share of the in-band noise from `.noise`.
+OTA2 runs at about a quarter of OTA1's current.
+
+The Cs1 top plate moves between vrefn and the summing node, so there is no
+correlated double sampling: OTA1's summing-node noise inside the band reaches
+the input one to one, 1/f noise included. The `noise` bench integrates that
+part directly from 30 Hz to 7.8125 kHz and adds the wideband part and the
+phase-1 kT/C over the oversampling ratio (an estimate from `.noise`, as ngspice
+has no periodic noise analysis). OTA1 is built for it. Its NMOS folding sinks,
+whose 1/f noise dominated, sit on 1.47 kOhm poly degeneration resistors, the
+PMOS input pair runs at a gm/Id of about 15, and two 0.375 pF MIM capacitors
+across the outputs narrow the differential noise bandwidth.
 
 ## Results
 
@@ -129,19 +138,53 @@ cause is still open.
 meets the OTA's `inn` and `sumn` meets `inp`, so y1 = outp - outn rises with
 the input.
 
+## Layout
+
+The first integrator is drawn: `layout/ota1.tcl` and `layout/sc1.tcl` are Magic
+scripts that draw each device with the kit's generators and place and wire it
+explicitly. `make layout` writes `build/gds/ota1.gds` and `build/gds/sc1.gds`.
+Every other bench simulates the extracted netlists of these two cells, and
+their schematics carry no wire-load estimates.
+
+| Cell | Size | Drawn as |
+|---|---|---|
+| ota1 | 137.2 x 127.7 um | input pair in two ABBA rows with dummy fingers at both ends; every matched pair, the degeneration resistors and the load capacitors mirrored about one axis; each PMOS row in an n-well ring, each NMOS and resistor row in a substrate ring |
+| sc1 | 178.2 x 78.1 um | Cs1 and Ci1 from 0.5 pF MIM units in one array, the integrating units of each side point-symmetric about the centre and the two sampling units mirrored across it, a ring of 18 dummies; metal4 top plates to the summing nodes in a centre channel, metal3 bottom plates to the switches beside the array |
+
+`signoff/integrator1.toml` holds the drawn cells alone (DRC, LVS, extraction
+and the settling row), with the other blocks' schematics included in the
+settling deck. Its planted fault (`tests/faults/ci1_unit_unwired.patch`) leaves
+one integrating unit unwired, which LVS must refuse. `make plots` draws
+`doc/layout_ota1.png` and `doc/layout_sc1.png` from the GDS with KLayout
+(`doc/plots/layout_png.py`).
+
+![ota1](doc/layout_ota1.png)
+![sc1](doc/layout_sc1.png)
+
 ## Power-down and wake-up
 
 While `pd` is high every phase is low, the bias and both OTAs are clamped off,
 and `rst`, `cmfbrst` and `latchrst` are high. When `pd` falls, the clock
 generator synchronises on the next falling clock edge. `cmfbrst` falls at the
 following rising edge, and `rst` one cycle later, at the start of a phase 1.
-`latchrst` holds q = 1 through the first decision after that.
+`latchrst` holds q = 1 through the first decision after that and falls in the
+following phase 2; a static latch then holds it low until `pd` rises again.
 
 | Signal | While high |
 |---|---|
 | rst | summing nodes tied to vrefn, each integrator's outputs shorted P to N |
 | cmfbrst | CMFB sense capacitors off the outputs and preset, cmc tied to the replica bias |
 | latchrst | SR latch held at q = 1 |
+
+## Benches
+
+The benches are plain ngspice decks. `dc`, `wakeup` and `supply` run the whole
+modulator; `dc` counts every decision that goes against the sign of y2 held
+before the comparator's clock edge. `loop1`, `loop2`, `cmfb` and `noise` hold
+one phase of the whole modulator after its reset sequence and share
+`benches/held.inc`, which holds the clock generator's state, pulls the
+comparator's decision high and gives the charge-only nodes their bench-only DC
+paths; each probe is written once and run for both phases.
 
 ## Use
 
@@ -153,10 +196,13 @@ their reasons, in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | runs the whole modulator at typical (the `dc` bench) and prints its figures |
-| `make check` | the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | builds the drawn cells' GDS in `build/gds/` |
+| `make check` | the unit tests, the layout, then `signoff run` on each configuration in `signoff/` |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed.rst` |
+| `make plots` | the layout pictures in `doc/` |
 | `signoff sim signoff/biesd2.toml BENCH --corner tt` | one bench at one corner |
 
-Both make targets install pytest from PyPI when it is missing. CI runs
+The make targets install pytest from PyPI when it is missing. CI runs
 `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Files
@@ -164,8 +210,10 @@ Both make targets install pytest from PyPI when it is missing. CI runs
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a block, and modulator.spice |
-| benches/ | ngspice decks, one a figure group |
-| measure/ | the wake-up, settling, start-up and DC-mean measurements (Python) |
+| layout/ | Magic scripts of the drawn cells |
+| benches/ | ngspice decks, one a figure group, and the held-phase include |
+| measure/ | the wake-up, settling, start-up, DC-mean, decision and noise measurements (Python) |
 | tests/ | unit tests of measure/, planted faults in tests/faults/, test inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossed/ | the crossed-corner configuration and its table script |
+| doc/ | design review, design failures, crossed corners, layout pictures |

@@ -41,7 +41,7 @@ set limits [rows {signoff/biesd2.limits.toml signoff/biesd2.toml}]
 set corners {ff_hot_low ss_cold_high sf_hot_low sf_cold_high fs_hot_low fs_cold_high ss_passives_low ff_passives_high}
 set benches [lrange $argv 2 end]
 
-set found [dict create]
+array set found {}
 set handle [open $values_csv]
 gets $handle header
 if {$header ne "row,where,value,unit,netlist"} { error "$values_csv: unexpected header $header" }
@@ -49,7 +49,8 @@ while {[gets $handle line] >= 0} {
     if {$line eq ""} continue
     lassign [split $line ,] row where value unit
     if {![string is double -strict $value]} { error "$values_csv: $row at $where has no number" }
-    dict set found $row $where [list $value $unit]
+    set corner [lindex [split $where " "] 0]
+    lappend found($row,$corner) [list $value $unit]
 }
 close $handle
 
@@ -59,10 +60,18 @@ foreach row [lsort [dict keys $limits]] {
     lassign [dict get $limits $row] bench bound
     if {$bench ni $benches} continue
     foreach corner $corners {
-        if {[dict exists $found $row $corner]} {
-            lassign [dict get $found $row $corner] value unit
-            set verdict [judge $value $bound]
-            set shown "$value $unit"
+        if {[info exists found($row,$corner)]} {
+            set verdict met
+            set worst {}
+            foreach sample $found($row,$corner) {
+                lassign $sample value unit
+                if {[judge $value $bound] ne "met"} { set verdict missed }
+                if {$worst eq "" || ([dict exists $bound max] && $value > $worst) \
+                        || (![dict exists $bound max] && $value < $worst)} {
+                    set worst $value
+                }
+            }
+            set shown "$worst $unit"
         } else {
             set verdict "no figure"
             set shown "none"

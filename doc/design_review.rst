@@ -203,11 +203,9 @@ exercises the case. Where that bench is not yet met, the item stands in
      - Every whole-circuit deck runs at the default tolerances; the dc deck
        tightens the charge tolerance to 1e-15 C, because the comparator's
        regenerating nodes hold a few fF and at the default 1e-14 C the step
-       over a decision was not controlled (a standalone comparator with a
-       20 ns step limit then alternated its decision under a steady 16 mV
-       input). The other cause was in the circuit: OTA2's CMFB refresh
-       capacitors joined the outputs at the start of phase 1, just as the
-       comparator decided on y2; they now join in phase 2. The dc bench counts
+       over a decision was not controlled: a standalone comparator with a
+       20 ns step limit alternated its decision under a steady 16 mV input,
+       which is the memory seen in the review's runs. The dc bench counts
        each decision against the sign of y2.
      - ``dc`` at every corner and input: project row ``decision_errors`` at
        most 0; unit tests of the count.

@@ -70,19 +70,32 @@ Each failure met while designing biesd2, with its cause and the fix.
      - Default tolerances in every whole-circuit deck, and the dc bench
        counts each decision against the sign of y2 held before the
        comparator's clock edge (``decision_errors``).
-   * - Decisions against the sign of y2 remained at default tolerances (1 in
-       300 at tt in a 160 us run of the dc deck with a -6 dBFS tone)
-     - Two causes. OTA2's CMFB refresh capacitors joined the outputs at the
-       start of phase 1, as the comparator decided, and their charge sharing
-       shrank y2. And at the default charge tolerance (1e-14 C) the
-       comparator's few-fF regenerating nodes escaped the step control, so a
-       step near a nanosecond spanned the decision: a standalone comparator
-       with a 20 ns step limit alternated its decision under a steady 16 mV
-       input.
-     - OTA2's refresh moved to phase 2, and ``chgtol=1e-15`` in the dc deck.
-       The same tone run then gave no decision against y2 in 314 cycles.
-       ``method=gear`` also cleared them at twice the CPU time; 100 fF
-       capacitors on the comparator inputs made it worse (12 errors).
+   * - Decisions against the sign of y2 remained at default tolerances (1 or
+       2 in 314 cycles at tt, in a 160 us run of the dc deck with a -6 dBFS
+       tone in place of the DC input)
+     - At the default charge tolerance (1e-14 C) the comparator's few-fF
+       regenerating nodes escaped the step control, so a step near a
+       nanosecond spanned the decision and the latch resolved by the
+       predictor: a standalone comparator with a 20 ns step limit
+       alternated its decision under a steady 16 mV input, and decided
+       right with ``chgtol=1e-15``, with ``method=gear`` or with a 0.05 ns
+       step limit.
+     - ``chgtol=1e-15`` in the dc deck (``method=gear`` also cleared the tone
+       run, at twice the CPU time).
+       With it, and the refresh below back in phase 1, the same tone run
+       gave no decision against y2 in 314 cycles.
+   * - Moving OTA2's CMFB refresh to phase 2 held y2's common mode outside 1%
+       for 3.2 us at ff_hot in the wakeup bench
+     - The refresh capacitors joined the outputs in phase 1, as the
+       comparator decided, and their charge sharing shrank y2 by about 16% at
+       the decision; the move to phase 2 was tried for that reason.
+     - Withdrawn: the refresh is back in phase 1 (wake-up 0.94 us at ff_hot).
+       The shrink keeps the sign of y2, and with the charge tolerance above
+       the comparator resolves it.
+   * - 100 fF capacitors on the comparator inputs, to absorb its kick-back,
+       gave 12 decisions against y2 in the same tone run
+     - The kick-back was not the cause; the step control above was.
+     - Not kept.
    * - The comparator preset (``latchrst``) rose for a cycle in the middle of a
        tone run, forcing q = 1
      - The flip-flop that releases the preset was clocked by every phase 2

@@ -176,7 +176,8 @@ exercises the case. Where that bench is not yet met, the item stands in
        capacitors across the outputs narrow the differential noise bandwidth.
        Cs1 stays at 0.5 pF.
      - ``noise``, ``settling``, ``loop1``, ``cmfb``, ``wakeup`` and ``supply``
-       at every corner.
+       at every corner: in-band noise 17.2 to 20.1 uV, settling 140.5 ns at
+       ss_cold on the extracted cells (clean-clone run at cb43cd7).
    * - 18
      - The loop2, cmfb and noise benches held OTA2's summing-node CM at
        0.45 V, while the running circuit settles at 0.41 V.
@@ -208,4 +209,6 @@ exercises the case. Where that bench is not yet met, the item stands in
        which is the memory seen in the review's runs. The dc bench counts
        each decision against the sign of y2.
      - ``dc`` at every corner and input: project row ``decision_errors`` at
-       most 0; unit tests of the count.
+       most 0; unit tests of the count. The clean-clone run at cb43cd7 met it
+       at tt, ss_hot and ff_cold and missed it at ff_hot (2 and 1 decisions),
+       with ss_cold timed out; the row stands in ``signoff/pending``.

@@ -83,7 +83,8 @@ Each failure met while designing biesd2, with its cause and the fix.
      - ``chgtol=1e-15`` in the dc deck (``method=gear`` also cleared the tone
        run, at twice the CPU time).
        With it, and the refresh below back in phase 1, the same tone run
-       gave no decision against y2 in 314 cycles.
+       gave no decision against y2 in 314 cycles. The clean-clone run still
+       found 3 at ff_hot, so the row stays pending.
    * - Moving OTA2's CMFB refresh to phase 2 held y2's common mode outside 1%
        for 3.2 us at ff_hot in the wakeup bench
      - The refresh capacitors joined the outputs in phase 1, as the

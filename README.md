@@ -48,79 +48,59 @@ across the outputs narrow the differential noise bandwidth.
 
 ## Results
 
-All figures below are on the schematic (transistors), from one whole run,
-`signoff run signoff/biesd2.toml` as `.ci/run` calls it through `make check`,
-in a clean clone at commit 3524ba3, at the five corners of the configuration (tt; ss and ff at -40 C and 85 C, 1.62 V and 1.98 V). The
-worst value over the corners is given with its corner. Rows not yet built are
-in `signoff/pending`.
+The figures below come from `.ci/run` in a clean clone at commit cb43cd7 with
+the specification beside it (`signoff run signoff/biesd2.toml`, five corners:
+tt; ss and ff at -40 C and 85 C, 1.62 V and 1.98 V). ota1 and sc1 were
+simulated from their extracted layouts and the other blocks from their
+schematics. That run ended `SIGNOFF FAIL`: the three ss_cold dc runs passed
+signoff's 30-minute limit on a run, so `function` and `decision_errors` have
+no figure at ss_cold and the `integrator1` configuration was not reached. The
+dc bench now allows 60 minutes; `signoff run signoff/integrator1.toml` was run
+on its own at the next commit. The worst value over the corners is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: bitstream mean against the DC input, 256 cycles | at most 2 %FS | 0.47 %FS | tt, -0.45 FS | met |
-| function: the same at every corner | at most 2 %FS | 1.25 %FS | ff_hot, -0.45 FS | met |
-| wakeup: bias currents, tail currents and output CMs within 1% | at most 2 us | 0.94 us | every corner | met |
-| wakeup_stretch | at most 1 us | 0.94 us | every corner | met (stretch) |
-| wakeup_mismatch, 10 seeds at tt | at most 2 us | 0.94 us | every seed | met |
-| settling, first-integrator step to 0.1% | at most 200 ns | 66.5 ns | ss_cold | met on the schematic; the extracted layout is pending |
-| phase_margin, OTA1, phase 2 | at least 60 deg | 86.7 deg | ff_cold | met on the schematic; the extracted layout is pending |
-| ota2_phase_margin, phase 2 | at least 60 deg | 87.4 deg | ff_hot | met |
-| active_current | at most 500 uA | 164 uA | tt | met |
-| powerdown_current, clock stopped | at most 1 uA | 0.017 uA | ff_hot | met |
-| startup, after a 10 us supply ramp | at most 2 us | 0 us | every corner | met |
+| function_tt | at most 2 %FS | 0.47 %FS | tt, -0.45 FS | met |
+| function | at most 2 %FS | 0.47 %FS | 12 of 15 runs | no figure at ss_cold (time-out) |
+| decision_errors | at most 0 | 2 | ff_hot, -0.45 FS | missed at ff_hot (2 and 1), 0 at tt, ss_hot, ff_cold; pending |
+| wakeup, wakeup_running_clock | at most 2 us | 1.44 us | tt | met |
+| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt sample 1 | met |
+| wakeup_stretch | at most 1 us | 1.44 us | tt | missed (stretch) |
+| settling, extracted ota1 and sc1 | at most 200 ns | 140.5 ns | ss_cold | met |
+| settling_low_cm, input CM 0.7 V | at most 200 ns | 140.5 ns | ss_cold | met |
+| phase_margin, extracted ota1 and sc1 | at least 60 deg | 85.0 deg | ff_cold | met |
+| phase_margin_hold | at least 60 deg | 82.0 deg | ff_cold | met |
+| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met |
+| cmfb1_margin / cmfb2_margin | at least 45 deg | 79.1 / 69.6 deg | ss_hot / ss_cold | met |
+| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met |
+| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) |
+| noise_share | at most 10 % | 9.0 % | ss_hot | met |
+| active_current | at most 500 uA | 166 uA | tt | met |
+| powerdown_current | at most 1 uA | 0.017 uA | ff_hot | met |
+| startup | at most 2 us | 0 us | every corner | met |
+| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 6.39 / 0.58 ns | ss_hot / ff_cold | met |
+| delayed_phase_min / max | 2 to 5 ns | 2.87 / 4.21 ns | ff_cold / ss_hot | met |
+| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met |
 | sndr, sndr_mismatch, sndr_stretch, agreement | | | | pending: the model is not built |
 | decimator and flow rows | | | | pending: the decimator is not built |
-| noise_share, stage 2 in-band share, an estimate from .noise | at most 10 % | 1.35 % | tt | met |
-| phase_margin_hold, OTA1, phase 1 | at least 60 deg | 75.2 deg | ff_cold | met |
-| ota2_phase_margin_hold, phase 1 | at least 60 deg | 79.4 deg | ff_cold | met |
-| cmfb1_margin, OTA1 common-mode loop | at least 45 deg | 72.3 deg | ff_cold | met |
-| cmfb2_margin, OTA2 common-mode loop | at least 45 deg | 68.8 deg | ss_cold | met |
-| settling_low_cm, input CM 0.7 V | at most 200 ns | 69.5 ns | ss_cold | met |
-| wakeup_running_clock, pd just after a counted edge | at most 2 us | 0.94 us | every corner | met |
-| clock_gap, 50% non-overlap | at most 15 ns | 6.30 ns | ss_hot | met |
-| clock_strict_gap, every switch signal | at least 0 ns | 0.54 ns | ff_cold | met |
-| delayed_phase_min / delayed_phase_max | 2 to 5 ns | 2.80 / 4.21 ns | ff_cold / ss_hot | met |
-| comparator_decision, 1 mV | at most 20 ns | 2.28 ns | ss_cold | met |
-| comparator_preset | 1 | 1 | every corner | met |
 
-The same run printed, as diagnostics: the end-state-corrected DC mean within
-0.074% of the input at every corner and input, y1 within 0.6 mV of zero at the
-window's start, two clock cycles from `pd` to the first counted cycle, and an
-in-band noise estimate of 38 uV rms at tt (`noise` bench), of which the
-first integrator's summing-node noise is most. That estimate is above the
-plan's 28 uV budget, which the SNDR rows will have to carry once the model
-exists.
-
-The planted start-up fault (`tests/faults/startup_branch.patch`) fails the
-startup row in the same run, as it must.
+In the same run the end-state-corrected DC mean was within 0.021% of the
+input in every finished dc run, and the planted start-up fault failed the
+startup row as it must. `signoff run signoff/integrator1.toml` (at the commit
+after cb43cd7, same circuit) passed DRC, LVS and extraction for both cells.
+`doc/crossed.rst` has the crossed corners: every row met at all eight.
 
 ### CPU time
 
-Each ngspice run is one thread; signoff runs the corners side by side. The
-times below are the wall time of each run in the whole run above, on 8 cores
-with up to eight runs at once, summed over the runs of each bench.
-
-| Bench | Runs | Minutes in all | Longest run |
-|---|---|---|---|
-| dc | 15 | 95.2 | 17.2 (ff_cold) |
-| wakeup | 15 | 21.7 | 4.4 (ff_cold) |
-| settling | 6 | 3.9 | 0.8 |
-| clocks | 5 | 2.9 | 0.6 |
-| comparator | 5 | 2.3 | 0.5 |
-| cmfb | 5 | 1.8 | 0.5 |
-| supply | 2 | 1.6 | 0.9 |
-| loop1, loop2 | 10 | 2.1 | 0.3 |
-| noise | 5 | 0.5 | 0.1 |
-| startup | 5 | 0.4 | 0.1 |
-| in all | | 132 | |
-
-The signoff part of the run took 23 minutes. A 256-cycle dc run at ss_cold
-took 3.7 to 4.4 minutes there, and 4.8 CPU-minutes when timed alone
-(`/usr/bin/time` on `signoff sim`, a 40 us record scaled to 132 us), within
-the plan's 5 CPU-minutes. ff_cold misses it: each dc run there takes about
-17 minutes, because the clock generator needs about 17 Newton iterations per
-time point at ff_cold against 5 at tt. Swapping the delay resistor, the MOS
-capacitors and the logic PMOS length each left that count unchanged; the
-cause is still open.
+Each ngspice run is one thread; signoff ran up to eight at once on 8 cores.
+The whole `.ci/run` took 56 minutes of wall time and stopped at the ss_cold
+time-outs. A 256-cycle dc run took 16 to 20 minutes of wall time at tt, ss_hot,
+ff_cold and ff_hot in that run, and more than 30 at ss_cold, against the
+plan's 5 CPU-minutes: the tighter charge tolerance that resolves each decision
+costs about 1.5 times the time points of the default. In a 160 us tone run at
+tt on a loaded machine the dc deck took 958 CPU-seconds (about 13 CPU-minutes
+scaled to 132 us). These are misses, recorded here until the cost is won back
+at its cause.
 
 ## Blocks
 

@@ -86,8 +86,10 @@ on its own at the next commit. The worst value over the corners is given.
 
 In the same run the end-state-corrected DC mean was within 0.021% of the
 input in every finished dc run, and the planted start-up fault failed the
-startup row as it must. `signoff run signoff/integrator1.toml` (at the commit
-after cb43cd7, same circuit) passed DRC, LVS and extraction for both cells.
+startup row as it must. `signoff run signoff/integrator1.toml`, run on its own at
+the next commit with the same circuit, ended `SIGNOFF PASS`: DRC and LVS clean
+for both cells, settling on the extracted cells 140.5 ns at ss_cold at worst,
+and the planted layout fault refused by LVS.
 `doc/crossed.rst` has the crossed corners: every row met at all eight.
 
 ### CPU time

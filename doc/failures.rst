@@ -147,3 +147,10 @@ Each failure met while designing biesd2, with its cause and the fix.
        the pending decision.
      - The bench releases the reset while the clock is low, as ``latchrst``
        is in the modulator.
+   * - The clean-clone CI run at cb43cd7 stopped at signoff's 30-minute limit
+       on each of the three ss_cold dc runs
+     - With the charge tolerance at 1e-15 C a 256-cycle run takes about half
+       again the time points, and eight runs shared the eight cores; ss_cold
+       took the longest.
+     - The dc bench allows 60 minutes (``minutes = 60``); the CPU miss stays
+       in the README until it is won back at its cause.

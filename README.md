@@ -56,7 +56,8 @@ schematics. That run ended `SIGNOFF FAIL`: the three ss_cold dc runs passed
 signoff's 30-minute limit on a run, so `function` and `decision_errors` have
 no figure at ss_cold and the `integrator1` configuration was not reached. The
 dc bench now allows 60 minutes; `signoff run signoff/integrator1.toml` was run
-on its own at the next commit. The worst value over the corners is given.
+on its own at the next commit. The worst value over the corners is given;
+every figure in the table is from that cb43cd7 run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

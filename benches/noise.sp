@@ -24,13 +24,12 @@ noise v(s2p,s2n) vin dec 20 7.8125k 10g 1
 let wide = onoise_total
 set wide2 = $&wide
 
-* design values: capacitors, a1, oversampling ratio, band edge, clock
+* design values: capacitors, a1, oversampling ratio, clock
 let cs1 = 0.5p
 let cs2 = 0.1p
 let cd2 = 50f
 let a1 = 0.25
 let osr = 128
-let fb = 7.8125k
 let fs = 2meg
 let kt = boltz*($temp + 273.15)
 

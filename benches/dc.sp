@@ -25,10 +25,11 @@ xmod vdda vddd 0 clk pd vinp vinn vrefp vrefn dout doutb modulator
 cdout dout 0 20f
 cdoutb doutb 0 20f
 
-* Default tolerances, with a tighter charge tolerance: the comparator's regenerating nodes
-* hold a few fF, so at the default chgtol their error went unchecked, the step over a decision
-* stayed near a nanosecond and the latch resolved against the sign of y2.
-.options klu chgtol=1e-15
+* Gear integration at the default tolerances. The trapezoidal rule could step over the
+* comparator's regeneration in one sub-nanosecond step and land on the wrong side: at ff_hot
+* it resolved against y2 of 15 to 19 mV even with chgtol=1e-15, where Gear and chgtol=1e-16
+* both resolved every decision with the sign of y2.
+.options klu method=gear
 .tran 20n 132u
 .save v(clk) v(pd) v(xmod.rst) v(xmod.clkc) v(dout) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(ip) v(in)
 

@@ -201,14 +201,17 @@ exercises the case. Where that bench is not yet met, the item stands in
        (67.8 dB noise-free SNDR against 85.0 dB at default tolerances), and
        still 58 at default tolerances. The 256-cycle mean hid all of it.
      - verification gap that hides a failing row
-     - Every whole-circuit deck runs at the default tolerances; the dc deck
-       tightens the charge tolerance to 1e-15 C, because the comparator's
-       regenerating nodes hold a few fF and at the default 1e-14 C the step
-       over a decision was not controlled: a standalone comparator with a
-       20 ns step limit alternated its decision under a steady 16 mV input,
-       which is the memory seen in the review's runs. The dc bench counts
-       each decision against the sign of y2.
+     - Every whole-circuit deck runs at the default tolerances, and the dc
+       deck integrates with Gear. With the trapezoidal rule the step across
+       the comparator's clock edge was left uncontrolled, because the
+       regenerating nodes hold a few fF: the charge tolerance had to be
+       tightened to 1e-15 C before tt resolved every decision, and ff_hot
+       still resolved against y2 of 15 to 19 mV in a sub-nanosecond step
+       over the regeneration. Gear at the default tolerances and the
+       trapezoidal rule at 1e-16 C both resolved every decision there. The
+       dc bench counts each decision against the sign of y2.
      - ``dc`` at every corner and input: project row ``decision_errors`` at
-       most 0; unit tests of the count. The clean-clone run at cb43cd7 met it
-       at tt, ss_hot and ff_cold and missed it at ff_hot (2 and 1 decisions),
-       with ss_cold timed out; the row stands in ``signoff/pending``.
+       most 0; unit tests of the count. Scratch runs of the dc deck at ff_hot
+       (-0.45 and 0.05 FS, and a -6 dBFS tone over 314 cycles) gave no
+       decision against y2 with Gear; the trapezoidal rule at 1e-15 C gave 5
+       in each.

@@ -154,3 +154,13 @@ Each failure met while designing biesd2, with its cause and the fix.
        took the longest.
      - The dc bench allows 60 minutes (``minutes = 60``); the CPU miss stays
        in the README until it is won back at its cause.
+   * - Decisions against y2 of 15 to 19 mV at ff_hot, with the charge
+       tolerance at 1e-15 C
+     - The trapezoidal rule took one step of about 0.6 ns across the
+       comparator's clock edge, and the latch regenerated to the wrong side
+       inside it. The circuit is fastest at ff_hot, so the error control of
+       the few-fF latch nodes let it pass there and nowhere else.
+     - The dc deck integrates with Gear at the default tolerances. The same
+       cycles then resolve with the sign of y2 (-16 mV gave a 0), as they do
+       with the trapezoidal rule at 1e-16 C. Gear takes about 1.5 times the
+       time points, so the dc bench allows 90 minutes a run.

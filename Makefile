@@ -6,7 +6,7 @@ CROSSED_BENCHES := startup loop1 loop2 cmfb settling comparator clocks noise
 
 LAYOUT_CELLS := ota1 sc1
 
-.PHONY: all deps test layout plots check clean crossed
+.PHONY: all deps test layout plots check clean crossed spectrum
 
 all: deps
 	signoff sim signoff/biesd2.toml dc --corner tt
@@ -27,10 +27,20 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; echo "$@ was not written" >&2; exit 1; }
 
-# layout pictures for the documents, committed; klayout's python module is needed
-plots: layout
+# the datasheet's pictures, committed: layouts from the GDS with KLayout, curves from one
+# run each of the model, the wake-up and the extracted first integrator
+plots: deps layout
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
 	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/ota1.gds doc/layout_ota1.png
 	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/sc1.gds doc/layout_sc1.png
+	signoff sim signoff/biesd2.toml wakeup model --corner tt --samples 0 -j 2 --out build/plots > build/plots.log 2>&1 || { cat build/plots.log; exit 1; }
+	signoff sim signoff/integrator1.toml settling --corner ss_cold --out build/plots_settling >> build/plots.log 2>&1 || { cat build/plots.log; exit 1; }
+	$(PYTHON) doc/plots/curves.py spectrum build/plots/spec/model/tt/bits.txt doc/spectrum_model_tt.png \
+		"model at tt, -6 dBFS, 65,536 cycles, commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/plots/curves.py wakeup build/plots/spec/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
+		"wake-up on transistors at tt, commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/plots/curves.py settling build/plots_settling/spec/settling/ss_cold/settle.dat doc/settling_ss_cold.png \
+		"first integrator, extracted, ss_cold, commit $$(git rev-parse --short HEAD)"
 
 check: test layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -42,3 +52,9 @@ crossed: deps
 	mkdir -p build
 	-signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --schematic --corner $(CROSSED_CORNERS) -j 4 --out build/crossed > build/crossed.log 2>&1
 	tclsh crossed/table.tcl build/crossed/spec/values.csv $$(git rev-parse --short HEAD) $(CROSSED_BENCHES) > doc/crossed.rst
+
+# 4,096 counted cycles of a -6 dBFS tone on transistors at tt (hours on one core), beside
+# the model on the same record with its noise off; the figures land in build/spectrum.log
+spectrum: deps layout
+	mkdir -p build
+	signoff sim spectrum/spectrum.toml tone tone_model --corner tt -j 2 --out build/spectrum > build/spectrum.log 2>&1; status=$$?; cat build/spectrum.log; exit $$status

@@ -1,0 +1,103 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [info script]] blocks.tcl]
+
+proc fail {message} {
+    puts stderr "dc: $message"
+    exit 1
+}
+
+proc run {dir log args} {
+    if {[catch {exec {*}$args > [file join $dir $log] 2>@1 } message]} {
+        fail "[lindex $args 0] failed ($message), see [file join $dir $log]"
+    }
+}
+
+proc figures {text} {
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DC_FS} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set"
+    }
+}
+set root [pwd]
+set dir [file normalize $::env(SIGNOFF_DIR)]
+set input $::env(SIGNOFF_DC_FS)
+file mkdir $dir
+
+# transistor deck: benches/dc.sp with the corner's models and cells in place of the include
+set source [open benches/dc.sp]
+set lines [split [read $source] "\n"]
+close $source
+set deck [open [file join $dir dc.sp] w]
+puts $deck [lindex $lines 0]
+puts $deck ".include $::env(SIGNOFF_HEADER)"
+puts $deck ".include $::env(SIGNOFF_NETLIST)"
+puts $deck ".include $root/analog/modulator.spice"
+puts $deck ".param dc_fs=$input"
+foreach line [lrange $lines 1 end] {
+    if {![string match {.include*} $line]} {
+        puts $deck $line
+    }
+}
+close $deck
+set init [open [file join $dir .spiceinit] w]
+puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+close $init
+
+set started [clock milliseconds]
+cd $dir
+run $dir dc.log ngspice -b dc.sp
+cd $root
+if {![file exists [file join $dir dc.dat]]} {
+    fail "the transistor run wrote no dc.dat"
+}
+if {[catch {exec python3 -m measure.dcmean [file join $dir dc.dat] 2>@1} measured]} {
+    fail "measure.dcmean: $measured"
+}
+puts $measured
+set transistors [figures $measured]
+if {![dict exists $transistors mean_fs]} {
+    fail "measure.dcmean printed no mean_fs"
+}
+puts [format "transistor_run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+# model: the same corner's block parameters, the same input and window
+set started [clock milliseconds]
+if {[catch {characterise [file join $dir blocks]} parameters]} {
+    fail $parameters
+}
+write_defparams $parameters [file join $dir params.sv]
+run $dir model_build.log iverilog -g2012 -o [file join $dir model.vvp] \
+    model/biesd2.sv model/tone_tb.sv [file join $dir params.sv]
+cd $dir
+run $dir model.log vvp -n model.vvp +cycles=256 +dc=$input
+cd $root
+
+set bits [open [file join $dir bits.txt]]
+set ones 0
+set count 0
+foreach line [split [string trim [read $bits]] "\n"] {
+    switch -- [string trim $line] {
+        0 {}
+        1 {incr ones}
+        default {fail "bits.txt holds '$line'"}
+    }
+    incr count
+}
+close $bits
+if {$count != 256} {
+    fail "the model wrote $count bits, not 256"
+}
+set model [expr {(2.0 * $ones - $count) / $count}]
+puts [format "model_mean_fs = %.6f" $model]
+puts [format "model_gap_pct = %.4f" [expr {abs($model - [dict get $transistors mean_fs]) * 100.0}]]
+puts [format "model_run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

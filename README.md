@@ -161,13 +161,79 @@ following phase 2; a static latch then holds it low until `pd` rises again.
 
 ## Benches
 
-The benches are plain ngspice decks. `dc`, `wakeup` and `supply` run the whole
+The benches are plain ngspice decks, except `dc`, `model`, `decimator` and
+`flow`, which are Tcl command benches. `dc`, `wakeup` and `supply` run the whole
 modulator; `dc` counts every decision that goes against the sign of y2 held
 before the comparator's clock edge. `loop1`, `loop2`, `cmfb` and `noise` hold
 one phase of the whole modulator after its reset sequence and share
 `benches/held.inc`, which holds the clock generator's state, pulls the
 comparator's decision high and gives the charge-only nodes their bench-only DC
 paths; each probe is written once and run for both phases.
+
+The dc deck integrates with Gear at the default tolerances. With the
+trapezoidal rule a sub-nanosecond step across the comparator's clock edge could
+land the regenerating latch on the wrong side (see `doc/failures.rst`).
+
+## Model
+
+`model/biesd2.sv` is a real-number SystemVerilog model of the modulator for the
+chip's simulations, with the modulator's ports (real-valued inputs and
+references). Each phase 2 moves both integrators toward their ideal charge
+transfer with the finite-gain pole and gain errors, slews, then settles with
+one pole for 230 ns, and clips at the output swing. The input carries a white
+sampled noise and an in-band 1/f noise (octave-spaced first-order processes
+from a seeded generator), the comparator has an offset and a decision time, and
+the OTAs' speed follows the bias current, which reaches 1% of its final value at
+the wake-up time. The reset sequence is counted in clock edges as in the clock
+generator, and the latch holds q = 1 through the first counted decision.
+
+| Parameter | Meaning |
+|---|---|
+| OTA1_GAIN, OTA2_GAIN | DC gain (V/V) |
+| OTA1_TAU, OTA2_TAU | linear settling time constant in phase 2 (s) |
+| OTA1_SLEW, OTA2_SLEW | differential output slew rate (V/s) |
+| OTA1_SWING, OTA2_SWING | differential output limit (V) |
+| NOISE_WHITE, NOISE_FLICKER | input-referred in-band noise, white and 1/f parts (V rms) |
+| CMP_OFFSET, CMP_DELAY | comparator offset (V) and decision time (s) |
+| WAKE | bias and output common modes within 1% after pd falls (s) |
+| SEED | noise generator's seed |
+
+The `model` bench characterises the blocks at the run's corner and mismatch
+sample (`benches/blocks.tcl`: both integrators held in phase 2 for gain, swing,
+noise, time constant and slew, the comparator alone, and a short wake-up of the
+bias and both integrators), writes the parameters as `defparam` lines, runs
+65,536 counted cycles of a -6 dBFS tone at 2.411 kHz in Icarus
+(`model/tone_tb.sv`) and prints the SNDR from `measure/spectrum.py`
+(Blackman-Harris window, DC bins left out, band edge 7.8125 kHz). The `dc`
+bench runs the transistor deck, characterises the blocks the same way and runs
+the model on the same input and window, and prints `model_gap_pct`.
+
+## Decimator
+
+`rtl/decimator.sv` is a sinc3 decimator at OSR 128 with a 22-bit output word
+(the 0/1 bitstream times 128^3), clocked by the modulator clock. It takes the bit
+on the falling clock edge, counts from `pd` falling as the clock generator does,
+and raises `ready` and `first` with the first word whose whole 382-bit window
+follows the release of `rst`, 381.5 cycles after it. `pd` clears every register
+without a clock.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk | input | 1 | modulator clock |
+| pd | input | 1 | power-down, active high |
+| bitstream | input | 1 | the modulator's dout |
+| word | output | 22 | sinc3 output, 2^21 at all ones |
+| strobe | output | 1 | one cycle high with each word, one in 128 cycles |
+| ready | output | 1 | high from the first whole-window word until pd |
+| first | output | 1 | high only while the first whole-window word is on `word` |
+
+`tb/decimator_tb.sv` runs the model into the decimator (DC at -0.45, 0.05 and
+0.55 of full scale, a sine, and a wake-up after `pd` with the clock stopped) and
+compares every word with the sinc3 weights applied to the recorded bits.
+`tb/reset_tb.sv` is the Icarus reset test. `flow/flow.tcl` takes the decimator
+through the kit's stock OpenROAD flow on sky130hd, with the slow and fast
+corners and a 5% derate, and prints the routing violations and the worst
+slacks.
 
 ## Use
 
@@ -182,10 +248,12 @@ their reasons, in `signoff/pending`.
 | `make layout` | builds the drawn cells' GDS in `build/gds/` |
 | `make check` | the unit tests, the layout, then `signoff run` on each configuration in `signoff/` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed.rst` |
-| `make plots` | the layout pictures in `doc/` |
+| `make spectrum` | 4,096 cycles of a -6 dBFS tone on transistors at tt beside the model, outside CI (hours) |
+| `make plots` | the layout pictures and the datasheet's curves in `doc/` |
 | `signoff sim signoff/biesd2.toml BENCH --corner tt` | one bench at one corner |
 
-The make targets install pytest from PyPI when it is missing. CI runs
+The make targets install pytest from PyPI when it is missing, and `make plots`
+matplotlib. CI runs
 `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Files
@@ -194,9 +262,11 @@ The make targets install pytest from PyPI when it is missing. CI runs
 |---|---|
 | analog/ | one subcircuit a block, and modulator.spice |
 | layout/ | Magic scripts of the drawn cells |
-| benches/ | ngspice decks, one a figure group, and the held-phase include |
-| measure/ | the wake-up, settling, start-up, DC-mean, decision and noise measurements (Python) |
+| benches/ | ngspice decks, one a figure group, the held-phase include, the command benches, and the characterisation decks in benches/char/ |
+| model/ | the real-number model and its tone testbench |
+| rtl/, tb/, flow/ | the decimator, its benches and its flow script |
+| measure/ | the wake-up, settling, start-up, DC-mean, decision, noise, spectrum and tone-bit measurements (Python) |
 | tests/ | unit tests of measure/, planted faults in tests/faults/, test inputs in tests/cases/ |
 | signoff/ | the configurations, the locked limits and the pending list |
-| crossed/ | the crossed-corner configuration and its table script |
-| doc/ | design review, design failures, crossed corners, layout pictures |
+| crossed/, spectrum/ | the configurations of the runs outside CI |
+| doc/ | datasheet, design review, design failures, crossed corners, pictures and their scripts |

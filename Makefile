@@ -35,11 +35,11 @@ plots: deps layout
 	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/sc1.gds doc/layout_sc1.png
 	signoff sim signoff/biesd2.toml wakeup model --corner tt --samples 0 -j 2 --out build/plots > build/plots.log 2>&1 || { cat build/plots.log; exit 1; }
 	signoff sim signoff/integrator1.toml settling --corner ss_cold --out build/plots_settling >> build/plots.log 2>&1 || { cat build/plots.log; exit 1; }
-	$(PYTHON) doc/plots/curves.py spectrum build/plots/spec/model/tt/bits.txt doc/spectrum_model_tt.png \
+	PYTHONPATH=. $(PYTHON) doc/plots/curves.py spectrum build/plots/spec/model/tt/bits.txt doc/spectrum_model_tt.png \
 		"model at tt, -6 dBFS, 65,536 cycles, commit $$(git rev-parse --short HEAD)"
-	$(PYTHON) doc/plots/curves.py wakeup build/plots/spec/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
+	PYTHONPATH=. $(PYTHON) doc/plots/curves.py wakeup build/plots/spec/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
 		"wake-up on transistors at tt, commit $$(git rev-parse --short HEAD)"
-	$(PYTHON) doc/plots/curves.py settling build/plots_settling/spec/settling/ss_cold/settle.dat doc/settling_ss_cold.png \
+	PYTHONPATH=. $(PYTHON) doc/plots/curves.py settling build/plots_settling/spec/settling/ss_cold/settle.dat doc/settling_ss_cold.png \
 		"first integrator, extracted, ss_cold, commit $$(git rev-parse --short HEAD)"
 
 check: test layout

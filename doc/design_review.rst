@@ -98,7 +98,10 @@ exercises the case. Where that bench is not yet met, the item stands in
      - stretch margin
      - None in this design; Cs1 = 1 pF is the route once the specification
        stands.
-     - Covered by later work: the model bench's SNDR against the stretch row.
+     - ``model`` at every corner against ``sndr_stretch``: at tt the model
+       gives 81.7 dB (``signoff sim signoff/biesd2.toml model --corner tt`` at
+       ffda691), short of 82 dB as the finding says; the stretch row is
+       printed and gates nothing.
    * - 10
      - sc1 and sc2 had no vdda or vss for their switches' wells, and the CMFB
        switches, which pass vrefp and vrefn, need transmission gates.
@@ -125,8 +128,12 @@ exercises the case. Where that bench is not yet met, the item stands in
        power-down.
      - logic fault
      - ``pd`` clears ``ready`` and the filter state asynchronously.
-     - Covered by later work: the decimator bench with the clock stopped while
-       ``pd`` is high.
+     - ``decimator``: ``tb/decimator_tb.sv`` raises ``pd`` with the clock
+       stopped and requires ``ready``, ``first``, the word and the filter
+       state clear without an edge; ``tb/reset_tb.sv`` checks every output
+       for X or Z with the clock stopped too. Both met at 04c5cfa
+       (``signoff sim signoff/biesd2.toml decimator flow --corner tt``:
+       failures 0, reset_unknowns 0).
    * - 14
      - Nothing set the OTA output CM during reset: with ``cmc`` tied to the
        replica and the outputs only shorted to each other, they can rest from

@@ -164,3 +164,28 @@ Each failure met while designing biesd2, with its cause and the fix.
        cycles then resolve with the sign of y2 (-16 mV gave a 0), as they do
        with the trapezoidal rule at 1e-16 C. Gear takes about 1.5 times the
        time points, so the dc bench allows 90 minutes a run.
+   * - The model's parameters would not compile as a file of ``defparam``
+       lines
+     - Icarus accepts ``defparam`` only inside a module.
+     - ``write_defparams`` wraps them in a module of their own, which
+       elaborates as a second root beside the testbench.
+   * - The model bench stopped with an error on a broken OTA2 instead of
+       printing a low SNDR
+     - The swing search stopped the run when an OTA's gain never fell to half
+       within the searched outputs, which is what a gain of about 1 does.
+     - Such an OTA is held to the farthest output it reached; the run goes on
+       and the model shows the damage (36.6 dB at tt with OTA2's cascodes on
+       the wrong bias).
+   * - A one-digit slip in OTA2's cascode bias (l=0.4 for l=4 in the triode
+       device) did not move the SNDR row
+     - It cut OTA2's gain tenfold, to 205; the model still gives about
+       79 dB with a gain of 30, because the second integrator's leak is shaped
+       by the first.
+     - The planted model fault takes the cascode gates off their bias net
+       instead, which the model bench carries to 36.6 dB.
+   * - A held-phase deck under mismatch put OTA2 in saturation
+     - The bench-only DC paths give each output about 100 times its OTA's
+       input offset, 12 mV for OTA2 in one tt sample.
+     - The characterisation deck cancels each OTA's offset with a source found
+       in a first pass. The loop, cmfb and noise benches run no mismatch
+       samples, so they keep the plain DC paths.

@@ -1,0 +1,229 @@
+biesd2 datasheet
+================
+
+biesd2 is a second-order, one-bit, fully differential switched-capacitor
+delta-sigma modulator for the SKY130 process, with a sinc3 decimator. It is the
+housekeeping ADC of a low-power microcontroller: a 7.8125 kHz band from a
+2 MHz clock (OSR 128), 76 dB SNDR for a -6 dBFS sine, and ready to convert 2 us
+after its power-down pin falls. There is no trim, and every figure is
+untrimmed.
+
+The modulator is the Boser-Wooley loop with two delaying integrators, both
+sampling in phase 1 and integrating in phase 2::
+
+    y1[n+1] = y1[n] + a1 (x[n] - v[n])          a1 = Cs1/Ci1 = 1/4
+    y2[n+1] = y2[n] + c2 y1[n] - b2 v[n]        c2 = 1/2, b2 = 1/4
+    v[n]    = sign(y2[n])
+
+Full scale is the differential reference, vrefp - vrefn = 0.9 V, and 0 dBFS is
+a sine of 0.9 V differential peak.
+
+Block diagram
+-------------
+
+::
+
+               vrefp vrefn                  vrefp vrefn
+                   |                            |
+     vinp ---+-[ sc1 ]--[ ota1 ]--y1--+--[ sc2 ]--[ ota2 ]--y2--[ comparator ]--+-- dout --[ decimator ]-- word
+     vinn ---+  Cs1 0.5p  Ci1 2p      |  Cs2 0.1p  Ci2 0.2p                     |   doutb
+                                      |  Cd2 50f                                |
+                   ^                  |      ^                                  |
+                   +------- dacp / dacn (phase 2 delayed AND bit) ---------------+
+                                           |
+     clk, pd -----------------------[ clockgen ]-- ph1 ph2 ph1d ph2d rst cmfbrst latchrst clkc
+     pd ---------------------------[ bias ]------- ib1 (10 uA), ib2 (5 uA)
+
+Pins
+----
+
+Modulator (``modulator``, analog):
+
+========= ========= ==================================================================
+Pin       Direction Function
+========= ========= ==================================================================
+vdda      supply    bias, OTAs and switch wells
+vddd      supply    clock generator and comparator
+vss       supply    ground
+clk       input     2 MHz clock, 50% duty; phase 1 while high
+pd        input     power-down, active high
+vinp vinn input     differential input, common mode 0.8 V
+vrefp     input     1.25 V reference
+vrefn     input     0.35 V reference
+dout      output    bit, 1 for a positive decision, valid from a few ns after a rising
+                    clk edge to the next one
+doutb     output    complement of dout
+========= ========= ==================================================================
+
+Decimator (``decimator``, synthesisable logic):
+
+========= ========= ====== ==========================================================
+Pin       Direction Width  Function
+========= ========= ====== ==========================================================
+clk       input     1      the modulator clock
+pd        input     1      power-down, active high; clears every register without a clock
+bitstream input     1      the modulator's dout
+word      output    22     sinc3 output, the 0/1 bitstream times 128^3 (2^21 at all ones)
+strobe    output    1      high for one cycle with each new word, one in 128 cycles
+ready     output    1      rises with the first word whose whole window follows the reset
+first     output    1      high only while that first whole-window word is on ``word``
+========= ========= ====== ==========================================================
+
+Operating conditions
+--------------------
+
+=========================== ============================== ===========================
+Quantity                    Range                          Note
+=========================== ============================== ===========================
+vdda, vddd                  1.62 to 1.98 V                 both at the same supply
+temperature                 -40 to 85 C
+clk                         2 MHz, 50% duty                2 ns edges in the benches
+vrefp, vrefn                1.25 V, 0.35 V                 50 Ohm source in the benches
+input common mode           0.8 V within 0.1 V
+input source impedance      1 kOhm a side                  as in the benches
+full scale                  0.9 V differential peak        vrefp - vrefn
+=========================== ============================== ===========================
+
+Process corners: tt at 1.8 V and 27 C; ss at 1.62 V and ff at 1.98 V, each at
+-40 C and 85 C, with the passives at their matching extreme (ss with high
+resistance and capacitance, ff with low).
+
+Electrical characteristics
+--------------------------
+
+The specification's rows, with where each figure comes from:
+
+=============================== =============== ========================================
+Characteristic                  Limit           Source
+=============================== =============== ========================================
+SNDR, -6 dBFS, 7.8125 kHz band  at least 76 dB  model, block parameters from the corner
+SNDR under mismatch, 10 seeds   at least 76 dB  model, at tt
+wake-up from power-down         at most 2 us    transistors, every corner
+first-integrator settling, 0.1% at most 200 ns  extracted ota1 and sc1
+OTA1 phase margin               at least 60 deg extracted ota1 and sc1
+active supply current           at most 500 uA  transistors, tt
+power-down current              at most 1 uA    transistors, ff_hot, clock stopped
+model against transistors       at most 2 %FS   256-cycle mean at three DC inputs
+=============================== =============== ========================================
+
+Main figures from the clean-clone CI run at commit bf5cd9e (``.ci/run``, that is
+``signoff run signoff/biesd2.toml``), worst over each corner's inputs:
+
+=============================== ======== ======== ======== ======== ======== ===========
+Characteristic                  tt       ss_cold  ss_hot   ff_cold  ff_hot   From
+=============================== ======== ======== ======== ======== ======== ===========
+SNDR, -6 dBFS (dB)              81.7     82.8     82.3     82.1     81.6     model
+wake-up (us)                    1.44     1.44     1.2      1.44     0.94     transistors
+settling to 0.1% (ns)           100.5    140.5    126.9    79.6     73.5     extracted
+OTA1 phase margin (deg)         86.0     87.1     87.1     85.0     85.2     extracted
+DC transfer error (%FS)         0.47     0.47     1.09     0.47     0.47     transistors
+model against transistors (%FS) 0.00     0.78     0.78     0.00     0.00     both
+in-band noise, estimate (uV)    18.6     17.2     19.8     17.2     20.1     transistors
+=============================== ======== ======== ======== ======== ======== ===========
+
+At tt the active supply current is 166 uA, and with the clock stopped and
+``pd`` high the analog blocks draw 0.017 uA at ff_hot. Over ten mismatch
+samples at tt the model gives 80.4 to 81.9 dB and the wake-up stays at or below
+1.44 us. No decision of the comparator went against the sign of its input
+(|y2| above 10 mV) in any dc run. The table after the next paragraph holds
+every row of the sign-off configuration at every corner from the same run.
+
+The characterised block parameters at tt (``signoff sim signoff/biesd2.toml
+model --corner tt`` at ffda691): OTA1 65.8 dB gain, 11.0 ns settling time
+constant, 14.8 V/us slew and 0.79 V differential swing; OTA2 66.7 dB, 6.2 ns,
+45.4 V/us and 0.79 V; input-referred in-band noise 15.7 uV white and 10.0 uV
+1/f; comparator offset 0.003 mV without mismatch (-5.2 to 2.2 mV over the ten
+samples) and 1.41 ns decision time; wake-up 1.2 us.
+
+.. include:: characteristics.rst
+
+Power-down and wake-up
+----------------------
+
+While ``pd`` is high every phase is low, the bias and both OTAs are clamped
+off, and ``rst``, ``cmfbrst`` and ``latchrst`` are high. The clock may be
+stopped. When ``pd`` falls the clock generator synchronises on the next falling
+clock edge; ``cmfbrst`` falls at the following rising edge and ``rst`` one cycle
+later, at the start of a phase 1. The comparator's latch holds q = 1 through the
+first decision after that, so the first counted bit is always 1, as in the
+model.
+
+During ``rst`` the summing nodes are tied to vrefn and each integrator's outputs
+are shorted, so the integrating capacitors carry their working common-mode
+charge; the CMFB capacitors sit on their steady references. The wake-up time is
+counted from ``pd`` falling until both bias currents, both tail currents and
+both output common modes stay within 1% of their steady values.
+
+.. image:: wakeup_tt.png
+
+The curve is the second wake-up of the ``wakeup`` bench at tt (``pd`` falls just
+after a counted clock edge), from ``make plots`` at ffda691; ``ib1`` is on the
+right-hand scale.
+
+Decimator
+---------
+
+The decimator is a sinc3 filter at OSR 128: three wrapping 22-bit integrators
+at the bit rate and three combs at the word rate. Every register takes the bit
+on the falling clock edge, half a cycle from the comparator's decision, and
+changes on that edge, so a consumer reads ``word`` and the flags on the rising
+edge. It counts from ``pd`` falling exactly as the clock generator does
+(two cycles, ``RESET_CYCLES = 2``). Words close on counted cycles 125 + 128n.
+The third word is the first whose 382-bit window lies wholly after the release
+of ``rst``: it raises ``ready`` and ``first``, 381.5 cycles (190.75 us) after
+that release and 191.75 us after the first falling edge that follows ``pd``.
+The two earlier words are partial and are marked by ``strobe`` alone. The
+filter's group delay is 190.5 cycles.
+
+The decimator's bench compares every word with the sinc3 weights applied to
+the recorded bits, over DC inputs, a sine and wake-ups with the clock running
+and stopped; ``signoff sim signoff/biesd2.toml decimator flow --corner tt`` at
+04c5cfa printed no failures and no unknown output after reset. Through the
+kit's stock OpenROAD flow on sky130hd at 2 MHz, with the slow (ss, 100 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, the routed
+block had no violation, 130.0 ns of setup slack and 0.239 ns of hold slack.
+
+Layout
+------
+
+The first integrator (ota1 and sc1) is drawn from the kit's device generators
+by two Magic scripts (``layout/ota1.tcl``, ``layout/sc1.tcl``), and every bench
+simulates the extraction of these two cells. The other blocks are schematics.
+
+========= ================ ===================================================================
+Cell      Size             Drawn as
+========= ================ ===================================================================
+ota1      137.2 x 127.7 um input pair in two ABBA rows with dummies at both ends; matched pairs
+                           mirrored about one axis; guard rings on every row
+sc1       178.2 x 78.1 um  Cs1 and Ci1 from 0.5 pF MIM units in one common-centroid array with
+                           a ring of dummies; top plates to the summing nodes, bottom plates
+                           toward the switches
+========= ================ ===================================================================
+
+.. image:: layout_ota1.png
+.. image:: layout_sc1.png
+
+Curves
+------
+
+.. image:: spectrum_model_tt.png
+
+Output spectrum of the model at tt, 65,536 counted cycles of a -6 dBFS tone at
+2.411 kHz (Blackman-Harris window), from ``make plots`` at ffda691.
+
+.. image:: settling_ss_cold.png
+
+Largest step of the first integrator, extracted, at ss_cold, from ``make
+plots`` at ffda691 (140.5 ns to 0.1%).
+
+Pending
+-------
+
+``signoff/pending`` lists what is not yet done, each with its reason, and CI
+prints it. Every row of the specification is met at every corner in the run
+above. The stretch rows are printed and gate nothing: 82 dB SNDR
+is missed at tt (81.7 dB) and ff_hot (81.6 dB), and the 1 us wake-up everywhere
+but ff_hot. A transistor-level spectrum of 4,096 cycles (``make spectrum``,
+several CPU-hours at tt) has not been run yet, so no transistor SNDR is given
+here; the model gives the SNDR rows. The whole CI run takes far longer than its
+30-minute aim (see the README's CPU section).

@@ -4,7 +4,8 @@ biesd2 is a second-order, one-bit, fully differential switched-capacitor
 delta-sigma modulator for the SKY130 process. It is the housekeeping ADC of a
 low-power microcontroller: 76 dB SNDR in a 7.8125 kHz band from a 2 MHz clock
 (OSR 128), and ready 2 us after its power-down pin falls. Every block is a
-hand-written ngspice netlist on the kit's devices.
+hand-written ngspice netlist on the kit's devices. A real-number SystemVerilog
+model and a sinc3 decimator come with it; `doc/datasheet.rst` is the datasheet.
 
 ```
            vrefp vrefn                  vrefp vrefn
@@ -48,22 +49,29 @@ across the outputs narrow the differential noise bandwidth.
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone at commit cb43cd7 with
-the specification beside it (`signoff run signoff/biesd2.toml`, five corners:
-tt; ss and ff at -40 C and 85 C, 1.62 V and 1.98 V). ota1 and sc1 were
-simulated from their extracted layouts and the other blocks from their
-schematics. That run ended `SIGNOFF FAIL`: the three ss_cold dc runs passed
-signoff's 30-minute limit on a run, so `function` and `decision_errors` have
-no figure at ss_cold and the `integrator1` configuration was not reached. The
-dc bench now allows 60 minutes; `signoff run signoff/integrator1.toml` was run
-on its own at the next commit. The worst value over the corners is given;
-every figure in the table is from that cb43cd7 run.
+The figures below come from `.ci/run` in a clean clone at commit bf5cd9e with
+the specification beside it and an empty HOME (`signoff run` on
+`signoff/biesd2.toml` and `signoff/integrator1.toml`, five corners: tt; ss and
+ff at -40 C and 85 C, 1.62 V and 1.98 V). ota1 and sc1 were simulated from
+their extracted layouts and the other blocks from their schematics; the SNDR
+rows come from the model with block parameters characterised at each corner.
+The worst value over the corners is given; `doc/characteristics.rst` has every
+row at every corner, generated from the same run.
+
+That run ended `SIGNOFF PASS` for both configurations and `.ci/run` exited 0
+after about 56 minutes: 79 pytest tests passed, the layout was built, every
+row of the specification and of the project was met at every corner, and every
+planted fault was caught.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
+| sndr (model) | at least 76 dB | 81.56 dB | ff_hot | met |
+| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 80.37 dB | tt sample 4 | met |
+| sndr_stretch (model) | at least 82 dB | 81.56 dB | ff_hot | missed (stretch), met at ss_cold, ss_hot, ff_cold |
+| agreement, model against transistors | at most 2 %FS | 0.78 %FS | ss_cold and ss_hot | met |
 | function_tt | at most 2 %FS | 0.47 %FS | tt, -0.45 FS | met |
-| function | at most 2 %FS | 0.47 %FS | 12 of 15 runs | no figure at ss_cold (time-out) |
-| decision_errors | at most 0 | 2 | ff_hot, -0.45 FS | missed at ff_hot (2 and 1), 0 at tt, ss_hot, ff_cold; pending |
+| function | at most 2 %FS | 1.09 %FS | ss_hot, 0.55 FS | met |
+| decision_errors | at most 0 | 0 | every corner and input | met |
 | wakeup, wakeup_running_clock | at most 2 us | 1.44 us | tt | met |
 | wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt sample 1 | met |
 | wakeup_stretch | at most 1 us | 1.44 us | tt | missed (stretch) |
@@ -82,28 +90,34 @@ every figure in the table is from that cb43cd7 run.
 | clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 6.39 / 0.58 ns | ss_hot / ff_cold | met |
 | delayed_phase_min / max | 2 to 5 ns | 2.87 / 4.21 ns | ff_cold / ss_hot | met |
 | comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met |
-| sndr, sndr_mismatch, sndr_stretch, agreement | | | | pending: the model is not built |
-| decimator and flow rows | | | | pending: the decimator is not built |
+| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met |
+| flow_violations | 0 | 0 | | met |
+| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met |
 
-In the same run the end-state-corrected DC mean was within 0.021% of the
-input in every finished dc run, and the planted start-up fault failed the
-startup row as it must. `signoff run signoff/integrator1.toml`, run on its own at
-the next commit with the same circuit, ended `SIGNOFF PASS`: DRC and LVS clean
-for both cells, settling on the extracted cells 140.5 ns at ss_cold at worst,
-and the planted layout fault refused by LVS.
-`doc/crossed.rst` has the crossed corners: every row met at all eight.
+The planted faults: the start-up branch fails `startup`, OTA2's cascodes on the
+wrong bias take the model to about 36.5 dB at every corner and fail `sndr`, the
+dropped comb delay fails `decimator_bench` (5,287 failures), and the unwired
+Ci1 unit is refused by LVS in `integrator1`. `doc/crossed.rst` has the crossed
+corners (run at cb43cd7, before the model work); `make spectrum`, the
+4,096-cycle transistor tone run, has not been run yet.
 
 ### CPU time
 
 Each ngspice run is one thread; signoff ran up to eight at once on 8 cores.
-The whole `.ci/run` took 56 minutes of wall time and stopped at the ss_cold
-time-outs. A 256-cycle dc run took 16 to 20 minutes of wall time at tt, ss_hot,
-ff_cold and ff_hot in that run, and more than 30 at ss_cold, against the
-plan's 5 CPU-minutes: the tighter charge tolerance that resolves each decision
-costs about 1.5 times the time points of the default. In a 160 us tone run at
-tt on a loaded machine the dc deck took 958 CPU-seconds (about 13 CPU-minutes
-scaled to 132 us). These are misses, recorded here until the cost is won back
-at its cause.
+The whole clean-clone `.ci/run` at bf5cd9e took about 56 minutes, of which
+`signoff/biesd2.toml`'s rows took 3,142 s. The transistor deck of a 256-cycle
+dc run took 1,073 to 1,324 s of wall time under that load, against the plan's
+5 CPU-minutes, and the characterisation and the model add about one minute to
+each dc run. The cost is the whole circuit's: 2,476 equations (the kit's MOSFET models carry a body
+resistor network, so each device brings internal nodes), about 150 accepted
+time points a cycle, nearly all within 10 ns of the two clock edges, and Gear,
+which resolves every decision, takes about half again the time points of the
+trapezoidal rule. A larger Newton limit (itl4 = 30) left the 2,254 rejected
+points of a 24 us run unchanged, so the rejections come from the error control
+and not from Newton. The trapezoidal rule at the default charge tolerance is
+about twice as fast, but lets the comparator resolve against y2.
+The whole `.ci/run` is therefore well over its 30-minute aim; this is a miss,
+recorded here until the cost is won back.
 
 ## Blocks
 

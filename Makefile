@@ -6,7 +6,7 @@ CROSSED_BENCHES := startup loop1 loop2 cmfb settling comparator clocks noise
 
 LAYOUT_CELLS := ota1 sc1
 
-.PHONY: all deps test layout plots check clean crossed spectrum
+.PHONY: all deps test layout plots check clean crossed spectrum characteristics
 
 all: deps
 	signoff sim signoff/biesd2.toml dc --corner tt
@@ -58,3 +58,8 @@ crossed: deps
 spectrum: deps layout
 	mkdir -p build
 	signoff sim spectrum/spectrum.toml tone tone_model --corner tt -j 2 --out build/spectrum > build/spectrum.log 2>&1; status=$$?; cat build/spectrum.log; exit $$status
+
+# the datasheet's table of every row at every corner, from the last whole signoff run
+characteristics:
+	@test -s build/signoff/biesd2/spec/values.csv || { echo "run make check first" >&2; exit 1; }
+	tclsh doc/characteristics.tcl build/signoff/biesd2/spec/values.csv $$(git rev-parse --short HEAD) > doc/characteristics.rst

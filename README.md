@@ -264,6 +264,7 @@ their reasons, in `signoff/pending`.
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed.rst` |
 | `make spectrum` | 4,096 cycles of a -6 dBFS tone on transistors at tt beside the model, outside CI (hours) |
 | `make plots` | the layout pictures and the datasheet's curves in `doc/` |
+| `make characteristics` | `doc/characteristics.rst` from the last `make check` |
 | `signoff sim signoff/biesd2.toml BENCH --corner tt` | one bench at one corner |
 
 The make targets install pytest from PyPI when it is missing, and `make plots`

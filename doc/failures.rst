@@ -189,3 +189,21 @@ Each failure met while designing biesd2, with its cause and the fix.
      - The characterisation deck cancels each OTA's offset with a source found
        in a first pass. The loop, cmfb and noise benches run no mismatch
        samples, so they keep the plain DC paths.
+   * - The planted OTA2 fault was not caught in the clean-clone run at
+       50490be
+     - Under the fault OTA2's output common mode never settled, so the
+       characterisation's wake-up measurement stopped the model bench at
+       ss_cold and ff_cold, and signoff counts a run without a figure as no
+       catch.
+     - A block that never settles within the 3.8 us wake-up record is given
+       the record's end as its wake-up time and the run goes on (bf5cd9e);
+       every corner then printed 36.3 to 36.8 dB under the fault.
+   * - ``make plots`` stopped before drawing the curves
+     - ``doc/plots/curves.py`` imports the project's ``measure`` package and
+       was run from its own folder.
+     - The target runs it with ``PYTHONPATH=.``.
+   * - A model decision still in flight when ``pd`` rose could reach
+       ``dout``
+     - The decision is scheduled ``CMP_DELAY`` after the clock edge and
+       overwrote the power-down preset if ``pd`` rose within that delay.
+     - ``dout`` is the decision ORed with ``pd``.

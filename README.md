@@ -63,38 +63,38 @@ after about 56 minutes: 79 pytest tests passed, the layout was built, every
 row of the specification and of the project was met at every corner, and every
 planted fault was caught.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| sndr (model) | at least 76 dB | 81.56 dB | ff_hot | met |
-| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 80.37 dB | tt sample 4 | met |
-| sndr_stretch (model) | at least 82 dB | 81.56 dB | ff_hot | missed (stretch), met at ss_cold, ss_hot, ff_cold |
-| agreement, model against transistors | at most 2 %FS | 0.78 %FS | ss_cold and ss_hot | met |
-| function_tt | at most 2 %FS | 0.47 %FS | tt, -0.45 FS | met |
-| function | at most 2 %FS | 1.09 %FS | ss_hot, 0.55 FS | met |
-| decision_errors | at most 0 | 0 | every corner and input | met |
-| wakeup, wakeup_running_clock | at most 2 us | 1.44 us | tt | met |
-| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt sample 1 | met |
-| wakeup_stretch | at most 1 us | 1.44 us | tt | missed (stretch) |
-| settling, extracted ota1 and sc1 | at most 200 ns | 140.5 ns | ss_cold | met |
-| settling_low_cm, input CM 0.7 V | at most 200 ns | 140.5 ns | ss_cold | met |
-| phase_margin, extracted ota1 and sc1 | at least 60 deg | 85.0 deg | ff_cold | met |
-| phase_margin_hold | at least 60 deg | 82.0 deg | ff_cold | met |
-| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met |
-| cmfb1_margin / cmfb2_margin | at least 45 deg | 79.1 / 69.6 deg | ss_hot / ss_cold | met |
-| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met |
-| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) |
-| noise_share | at most 10 % | 9.0 % | ss_hot | met |
-| active_current | at most 500 uA | 166 uA | tt | met |
-| powerdown_current | at most 1 uA | 0.017 uA | ff_hot | met |
-| startup | at most 2 us | 0 us | every corner | met |
-| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 6.39 / 0.58 ns | ss_hot / ff_cold | met |
-| delayed_phase_min / max | 2 to 5 ns | 2.87 / 4.21 ns | ff_cold / ss_hot | met |
-| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met |
-| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met |
-| flow_violations | 0 | 0 | | met |
-| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met |
+| Row | Limit | Worst | Where | Status | Run |
+|---|---|---|---|---|---|
+| sndr (model) | at least 76 dB | 81.56 dB | ff_hot | met | CI bf5cd9e |
+| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 80.37 dB | tt sample 4 | met | CI bf5cd9e |
+| sndr_stretch (model) | at least 82 dB | 81.56 dB | ff_hot | missed (stretch), met at ss_cold, ss_hot, ff_cold | CI bf5cd9e |
+| agreement, model against transistors | at most 2 %FS | 0.78 %FS | ss_cold and ss_hot | met | CI bf5cd9e |
+| function_tt | at most 2 %FS | 0.47 %FS | tt, -0.45 FS | met | CI bf5cd9e |
+| function | at most 2 %FS | 1.09 %FS | ss_hot, 0.55 FS | met | CI bf5cd9e |
+| decision_errors | at most 0 | 0 | every corner and input | met | CI bf5cd9e |
+| wakeup, wakeup_running_clock | at most 2 us | 1.44 us | tt | met | CI bf5cd9e |
+| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt sample 1 | met | CI bf5cd9e |
+| wakeup_stretch | at most 1 us | 1.44 us | tt | missed (stretch) | CI bf5cd9e |
+| settling, extracted ota1 and sc1 | at most 200 ns | 140.5 ns | ss_cold | met | CI bf5cd9e |
+| settling_low_cm, input CM 0.7 V | at most 200 ns | 140.5 ns | ss_cold | met | CI bf5cd9e |
+| phase_margin, extracted ota1 and sc1 | at least 60 deg | 85.0 deg | ff_cold | met | CI bf5cd9e |
+| phase_margin_hold | at least 60 deg | 82.0 deg | ff_cold | met | CI bf5cd9e |
+| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met | CI bf5cd9e |
+| cmfb1_margin / cmfb2_margin | at least 45 deg | 79.1 / 69.6 deg | ss_hot / ss_cold | met | CI bf5cd9e |
+| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met | CI bf5cd9e |
+| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) | CI bf5cd9e |
+| noise_share | at most 10 % | 9.0 % | ss_hot | met | CI bf5cd9e |
+| active_current | at most 500 uA | 166 uA | tt | met | CI bf5cd9e |
+| powerdown_current | at most 1 uA | 0.017 uA | ff_hot | met | CI bf5cd9e |
+| startup | at most 2 us | 0 us | every corner | met | CI bf5cd9e |
+| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 6.39 / 0.58 ns | ss_hot / ff_cold | met | CI bf5cd9e |
+| delayed_phase_min / max | 2 to 5 ns | 2.87 / 4.21 ns | ff_cold / ss_hot | met | CI bf5cd9e |
+| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met | CI bf5cd9e |
+| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met | CI bf5cd9e |
+| flow_violations | 0 | 0 | | met | CI bf5cd9e |
+| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met | CI bf5cd9e |
 
-The planted faults: the start-up branch fails `startup`, OTA2's cascodes on the
+In the same run (CI bf5cd9e) the planted faults were caught: the start-up branch fails `startup`, OTA2's cascodes on the
 wrong bias take the model to about 36.5 dB at every corner and fail `sndr`, the
 dropped comb delay fails `decimator_bench` (5,287 failures), and the unwired
 Ci1 unit is refused by LVS in `integrator1`. `doc/crossed.rst` has the crossed

@@ -22,6 +22,17 @@ proc blocks::step {name script} {
     return $result
 }
 
+# ngspice's settings for a run in dir: one thread, the kit's models unchecked, HSPICE
+# compatibility. ngspice reads a .spiceinit in its folder first; signoff's own, with the same
+# settings, holds where it has set SPICE_USERINIT_DIR.
+proc blocks::spiceinit {dir} {
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+        set handle [open [file join $dir .spiceinit] w]
+        puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+        close $handle
+    }
+}
+
 # deck from benches/char with the run's models, cells and starting point in place, and
 # another control section where one is given
 proc blocks::deck {name dir {body {}} {output {}}} {
@@ -132,12 +143,7 @@ proc characterise {dir} {
     file mkdir $dir
     set blocks::timings {}
 
-    # ngspice reads a .spiceinit in its folder first; signoff's own holds when it is set
-    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
-        set handle [open [file join $dir .spiceinit] w]
-        puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-        close $handle
-    }
+    blocks::spiceinit $dir
 
     # both integrators held in phase 2: gain, swing, noise, time constant and slew
     file delete [file join $dir inband1.txt] [file join $dir wake.dat]
@@ -177,17 +183,10 @@ proc characterise {dir} {
         blocks::simulate $dir [blocks::deck wake $dir]
     }
     # a block that never settles within the record wakes no sooner than its end, 3.8 us after pd
-    if {[catch {
-        blocks::step wake_measure {
-            blocks::measure measure.wake [file join $dir wake.dat] \
-                --watch ib1,ib2,tail1,tail2,y1cm,y2cm --steady 3.5e-6
-        }
-    } wake]} {
-        if {![string match "*still outside its band at the end of the record*" $wake]} {
-            error $wake
-        }
-        set wake "wake_us = 3.8"
-    }
+    set wake [blocks::step wake_measure {
+        blocks::measure measure.wake [file join $dir wake.dat] \
+            --watch ib1,ib2,tail1,tail2,y1cm,y2cm --steady 3.5e-6 --unsettled 3.8e-6
+    }]
     dict set params WAKE [expr {[blocks::value $wake wake_us measure.wake] * 1e-6}]
 
     return $params
@@ -208,4 +207,41 @@ proc write_defparams {params path} {
     }
     puts $handle "endmodule"
     close $handle
+}
+
+# The model with these parameters, compiled with model/tone_tb.sv and run in dir with the given
+# plusargs. Returns its bits, read from bits.txt and checked to be count zeros and ones.
+proc run_model {dir params count args} {
+    set root $blocks::root
+    write_defparams $params [file join $dir params.sv]
+    if {[catch {exec iverilog -g2012 -o [file join $dir model.vvp] [file join $root model biesd2.sv] \
+            [file join $root model tone_tb.sv] [file join $dir params.sv] 2>@1} message]} {
+        error "iverilog: $message"
+    }
+    file delete [file join $dir bits.txt]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec vvp -n model.vvp {*}$args > model.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "vvp: $message, see [file join $dir model.log]"
+    }
+    if {![file exists [file join $dir bits.txt]]} {
+        error "the model wrote no bits.txt, see [file join $dir model.log]"
+    }
+    set handle [open [file join $dir bits.txt]]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set bits {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line ni {0 1}} {
+            error "the model's bits.txt holds '$line'"
+        }
+        lappend bits $line
+    }
+    if {[llength $bits] != $count} {
+        error "the model wrote [llength $bits] bits, not $count"
+    }
+    return $bits
 }

@@ -49,9 +49,7 @@ foreach line [lrange $lines 1 end] {
     }
 }
 close $deck
-set init [open [file join $dir .spiceinit] w]
-puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-close $init
+blocks::spiceinit $dir
 
 set started [clock milliseconds]
 cd $dir
@@ -75,29 +73,15 @@ set started [clock milliseconds]
 if {[catch {characterise [file join $dir blocks]} parameters]} {
     fail $parameters
 }
-write_defparams $parameters [file join $dir params.sv]
-run $dir model_build.log iverilog -g2012 -o [file join $dir model.vvp] \
-    model/biesd2.sv model/tone_tb.sv [file join $dir params.sv]
-cd $dir
-run $dir model.log vvp -n model.vvp +cycles=256 +dc=$input
-cd $root
-
-set bits [open [file join $dir bits.txt]]
-set ones 0
-set count 0
-foreach line [split [string trim [read $bits]] "\n"] {
-    switch -- [string trim $line] {
-        0 {}
-        1 {incr ones}
-        default {fail "bits.txt holds '$line'"}
-    }
-    incr count
+if {[catch {run_model $dir $parameters 256 +cycles=256 +dc=$input} bits]} {
+    fail $bits
 }
-close $bits
-if {$count != 256} {
-    fail "the model wrote $count bits, not 256"
-}
-set model [expr {(2.0 * $ones - $count) / $count}]
+set ones [llength [lsearch -all -exact $bits 1]]
+set model [expr {(2.0 * $ones - 256) / 256}]
 puts [format "model_mean_fs = %.6f" $model]
-puts [format "model_gap_pct = %.4f" [expr {abs($model - [dict get $transistors mean_fs]) * 100.0}]]
+# both means from counts of ones in the same 256 cycles, so equal bitstream means give 0 exactly
+if {![dict exists $transistors ones] || ![string is integer -strict [dict get $transistors ones]]} {
+    fail "measure.dcmean printed no count of ones"
+}
+puts [format "model_gap_pct = %.4f" [expr {abs($ones - [dict get $transistors ones]) * 2 * 100.0 / 256}]]
 puts [format "model_run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -17,7 +17,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         fail "$name is not set"
     }
 }
-set root [file dirname [file dirname [file normalize [info script]]]]
 set dir [file normalize $::env(SIGNOFF_DIR)]
 file mkdir $dir
 
@@ -60,27 +59,12 @@ foreach {figure name scale} {
 if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
     dict set params SEED $::env(SIGNOFF_SEED)
 }
-write_defparams $params [file join $dir params.sv]
 
 # -6 dBFS tone in bin 79 of 65,536 cycles: 2.411 kHz at 2 MHz
 set started [clock milliseconds]
 set cpu [blocks::cpu]
-if {[catch {exec iverilog -g2012 -o [file join $dir model.vvp] [file join $root model biesd2.sv] \
-        [file join $root model tone_tb.sv] [file join $dir params.sv] 2>@1} message]} {
-    fail "iverilog: $message"
-}
-took compile $started $cpu
-
-set started [clock milliseconds]
-set cpu [blocks::cpu]
-file delete [file join $dir bits.txt]
-cd $dir
-if {[catch {exec vvp -n model.vvp +cycles=65536 +tone_bin=79 +amplitude=0.5 > model.log 2>@1} message]} {
-    fail "vvp: $message, see [file join $dir model.log]"
-}
-cd $root
-if {![file exists [file join $dir bits.txt]]} {
-    fail "the model wrote no bits.txt, see [file join $dir model.log]"
+if {[catch {run_model $dir $params 65536 +cycles=65536 +tone_bin=79 +amplitude=0.5} message]} {
+    fail $message
 }
 took model $started $cpu
 

@@ -12,7 +12,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         fail "$name is not set"
     }
 }
-set root [pwd]
 set dir [file normalize $::env(SIGNOFF_DIR)]
 file mkdir $dir
 
@@ -22,16 +21,9 @@ if {[catch {characterise [file join $dir blocks]} parameters]} {
 }
 dict set parameters NOISE_WHITE 0.0
 dict set parameters NOISE_FLICKER 0.0
-write_defparams $parameters [file join $dir params.sv]
-if {[catch {exec iverilog -g2012 -o [file join $dir model.vvp] model/biesd2.sv model/tone_tb.sv \
-        [file join $dir params.sv] 2>@1} message]} {
-    fail "iverilog: $message"
+if {[catch {run_model $dir $parameters 4096 +cycles=4096 +tone_bin=5 +amplitude=0.5} message]} {
+    fail $message
 }
-cd $dir
-if {[catch {exec vvp -n model.vvp +cycles=4096 +tone_bin=5 +amplitude=0.5 > model.log 2>@1} message]} {
-    fail "vvp: $message"
-}
-cd $root
 if {[catch {exec python3 -m measure.spectrum [file join $dir bits.txt] 2>@1} measured]} {
     fail "measure.spectrum: $measured"
 }

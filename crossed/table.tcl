@@ -1,20 +1,16 @@
 # writes doc/crossed.rst from a signoff sim run of crossed/crossed.toml
 
+source [file join [file dirname [info script]] .. doc limits.tcl]
+
+# the bench and bound of each row held to a limit, stretch goals left out
 proc rows {paths} {
     set limits [dict create]
-    foreach path $paths {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        foreach block [split [regsub -all {\[\[spec\]\]} $text "\x01"] "\x01"] {
-            if {![regexp -line {^name = "([^"]+)"} $block -> name]} continue
-            if {![regexp -line {^figure = "([^.]+)\.} $block -> bench]} continue
-            if {[regexp -line {^stretch = true} $block]} continue
-            set bound {}
-            if {[regexp -line {^min = ([-0-9.eE]+)} $block -> low]} { lappend bound min $low }
-            if {[regexp -line {^max = ([-0-9.eE]+)} $block -> high]} { lappend bound max $high }
-            if {[llength $bound]} { dict set limits $name [list $bench $bound] }
-        }
+    dict for {name row} [spec_rows $paths] {
+        if {[dict get $row stretch] || ![regexp {^([^.]+)\.} [dict get $row figure] -> bench]} continue
+        set bound {}
+        if {[dict get $row min] ne ""} { lappend bound min [dict get $row min] }
+        if {[dict get $row max] ne ""} { lappend bound max [dict get $row max] }
+        if {[llength $bound]} { dict set limits $name [list $bench $bound] }
     }
     return $limits
 }
@@ -42,17 +38,10 @@ set corners {ff_hot_low ss_cold_high sf_hot_low sf_cold_high fs_hot_low fs_cold_
 set benches [lrange $argv 2 end]
 
 array set found {}
-set handle [open $values_csv]
-gets $handle header
-if {$header ne "row,where,value,unit,netlist"} { error "$values_csv: unexpected header $header" }
-while {[gets $handle line] >= 0} {
-    if {$line eq ""} continue
-    lassign [split $line ,] row where value unit
-    if {![string is double -strict $value]} { error "$values_csv: $row at $where has no number" }
-    set corner [lindex [split $where " "] 0]
+foreach record [read_values $values_csv] {
+    lassign $record row corner value unit
     lappend found($row,$corner) [list $value $unit]
 }
-close $handle
 
 set misses 0
 set table {}

@@ -1,20 +1,16 @@
 # writes doc/characteristics.rst from the values.csv of a whole signoff run of signoff/biesd2.toml
 
+source [file join [file dirname [info script]] limits.tcl]
+
+# the figure, the bound in words and whether the bound is an upper one, for each row
 proc rows {paths} {
     set limits [dict create]
-    foreach path $paths {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        foreach block [split [regsub -all {\[\[spec\]\]} $text "\x01"] "\x01"] {
-            if {![regexp -line {^name = "([^"]+)"} $block -> name]} continue
-            if {![regexp -line {^figure = "([^"]+)"} $block -> figure]} continue
-            set bound {}
-            if {[regexp -line {^min = ([-0-9.eE]+)} $block -> low]} { lappend bound "at least $low" }
-            if {[regexp -line {^max = ([-0-9.eE]+)} $block -> high]} { lappend bound "at most $high" }
-            if {[regexp -line {^stretch = true} $block]} { lappend bound "(stretch)" }
-            dict set limits $name [list $figure [join $bound " "] [regexp -line {^max = } $block]]
-        }
+    dict for {name row} [spec_rows $paths] {
+        set bound {}
+        if {[dict get $row min] ne ""} { lappend bound "at least [dict get $row min]" }
+        if {[dict get $row max] ne ""} { lappend bound "at most [dict get $row max]" }
+        if {[dict get $row stretch]} { lappend bound "(stretch)" }
+        dict set limits $name [list [dict get $row figure] [join $bound " "] [expr {[dict get $row max] ne ""}]]
     }
     return $limits
 }
@@ -25,18 +21,11 @@ set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
 array set found {}
 array set source {}
-set handle [open $values_csv]
-gets $handle header
-if {$header ne "row,where,value,unit,netlist"} { error "$values_csv: unexpected header $header" }
-while {[gets $handle line] >= 0} {
-    if {$line eq ""} continue
-    lassign [split $line ,] row where value unit netlist
-    if {![string is double -strict $value]} { error "$values_csv: $row at $where has no number" }
-    set corner [lindex [split $where " "] 0]
+foreach record [read_values $values_csv] {
+    lassign $record row corner value unit netlist
     lappend found($row,$corner) $value
     set source($row) [list $unit $netlist]
 }
-close $handle
 
 # worst over the inputs and samples at each corner, in the direction of the row's bound
 set table {}

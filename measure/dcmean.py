@@ -80,6 +80,7 @@ def measure(waves, cycles):
     return {
         "input_fs": applied,
         "mean_fs": mean,
+        "ones": float(np.count_nonzero(decisions > 0)),
         "transfer_error_pct": abs(mean - applied) * 100,
         "corrected_mean_fs": corrected,
         "corrected_error_pct": abs(corrected - applied) * 100,

@@ -40,6 +40,9 @@ def parse(argv=None):
     parser.add_argument("--steady", type=float, default=10e-6)
     parser.add_argument("--offset", type=float, default=200e-9)
     parser.add_argument("--band", type=float, default=0.01)
+    parser.add_argument("--unsettled", type=float, default=None,
+                        help="seconds after pd falls given as the wake-up time of a record that ends unsettled "
+                             "(default: such a record fails)")
     return parser.parse_args(argv)
 
 
@@ -51,7 +54,13 @@ def run(argv=None):
     worst = 0.0
     for number, start in enumerate(events(waves), 1):
         when, values = sample(waves, names, start, args.steady, args.offset)
-        seconds = wake_time(when, values[: len(watched)], start, args.band)
+        try:
+            seconds = wake_time(when, values[: len(watched)], start, args.band)
+        except wave.Unsettled:
+            if args.unsettled is None:
+                raise
+            seconds = args.unsettled
+            wave.report(f"unsettled{number}", 1.0)
         wave.report(f"wake{number}_us", seconds * 1e6)
         for name, value in zip(names, values[:, -1]):
             wave.report(f"steady{number}_{name}", value)

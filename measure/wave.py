@@ -8,6 +8,10 @@ class WaveError(Exception):
     pass
 
 
+class Unsettled(WaveError):
+    """A watched value is still outside its band at the end of the record."""
+
+
 def read(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -15,6 +19,8 @@ def read(path):
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise WaveError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise WaveError(f"{path}: not a text file") from None
     if len(lines) < 3:
         raise WaveError(f"{path}: fewer than two rows of data")
     names = lines[0]
@@ -68,7 +74,7 @@ def settle_index(samples, reference, band):
     if late.size == 0:
         return 0
     if late[-1] >= samples.shape[1] - 2:
-        raise WaveError("a watched value is still outside its band at the end of the record")
+        raise Unsettled("a watched value is still outside its band at the end of the record")
     return int(late[-1]) + 1
 
 

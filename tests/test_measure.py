@@ -33,6 +33,13 @@ def test_garbled_file_fails():
         wave.read(CASES / "garbled.dat")
 
 
+def test_binary_file_fails(tmp_path):
+    path = tmp_path / "binary.raw"
+    path.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(wave.WaveError):
+        wave.read(path)
+
+
 def test_time_must_rise():
     with pytest.raises(wave.WaveError):
         wave.read(CASES / "time_backwards.dat")
@@ -136,6 +143,44 @@ def test_wake_command_reports_the_worse_event(tmp_path):
     assert float(figures["wake_us"]) == pytest.approx(15.99 - 12.6, abs=0.01)
 
 
+def unsettled_record(tmp_path):
+    """pd falls at 0.5 us; ib1 steps by 5% at 3.2 us, between the last two samples (2.99 and 3.49 us)."""
+    time = np.arange(0, 3.8e-6, 5e-9)
+    pd = np.where(time < 0.5e-6, 1.8, 0.0)
+    clk = synth.clock(time, 0.29e-6)
+    ib1 = np.where(time < 3.2e-6, 10e-6, 10.5e-6)
+    return synth.write(tmp_path / "wake.dat", {"time": time, "pd": pd, "clk": clk, "ib1": ib1})
+
+
+def test_wake_command_fails_on_an_unsettled_record(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "measure.wake", str(unsettled_record(tmp_path)), "--watch", "ib1",
+                           "--steady", "3e-6"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "wake_us" not in done.stdout
+    assert "still outside its band" in done.stderr
+
+
+def test_wake_command_gives_an_unsettled_record_the_time_asked(tmp_path):
+    out = subprocess.run([sys.executable, "-m", "measure.wake", str(unsettled_record(tmp_path)), "--watch", "ib1",
+                          "--steady", "3e-6", "--unsettled", "3.8e-6"], cwd=ROOT, capture_output=True, text=True,
+                         check=True).stdout
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(figures["unsettled1"]) == 1.0
+    assert float(figures["wake_us"]) == pytest.approx(3.8)
+
+
+def test_wake_option_leaves_a_settled_record_alone(tmp_path):
+    time = np.arange(0, 6e-6, 5e-9)
+    pd = np.where(time < 0.5e-6, 1.8, 0.0)
+    ib1 = np.where(time < 1.5e-6, 2e-6, 10e-6)
+    path = synth.write(tmp_path / "wake.dat", {"time": time, "pd": pd, "clk": synth.clock(time, 0.29e-6), "ib1": ib1})
+    out = subprocess.run([sys.executable, "-m", "measure.wake", str(path), "--watch", "ib1", "--steady", "5e-6",
+                          "--unsettled", "3.8e-6"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert "unsettled1" not in figures
+    assert float(figures["wake_us"]) == pytest.approx(1.99 - 0.5, abs=0.01)
+
+
 # step settling
 
 def step_record(tmp_path, tau, sign=1.0, invert=False, kick=0.0):
@@ -185,6 +230,8 @@ def test_dc_mean_of_ideal_loop(tmp_path, x):
     figures = dcmean.measure(wave.read(synth.modulator(tmp_path / "dc.dat", x)), 256)
     assert figures["transfer_error_pct"] < 1.6
     assert figures["corrected_error_pct"] < 1e-6
+    assert figures["ones"] == int(figures["ones"])
+    assert (2 * figures["ones"] - 256) / 256 == figures["mean_fs"]
     assert figures["y1_start_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["wake_cycles"] == 2
     assert figures["input_fs"] == pytest.approx(x)

@@ -139,18 +139,9 @@ the input.
 
 The first integrator is drawn: `layout/ota1.tcl` and `layout/sc1.tcl` are Magic
 scripts that draw each device with the kit's generators and place and wire it
-explicitly. `make gds` writes `build/gds/ota1.gds` and `build/gds/sc1.gds`;
-`make layout` also extracts each with `signoff extract layout/extract.toml`
-(which refuses a layout that does not match its schematic) and merges its
-parallel transistors with `layout/merge.tcl` into
-`build/extracted/CELL_merged.spice`, the netlist that every other bench
-simulates (the `extracted` key of both configurations). Magic gives each drawn
-finger a transistor of its own, 190 in ota1 where 104 distinct devices of one
-to 32 fingers suffice; with capacitance-only extraction the fingers share
-their nets, so the merge changes no circuit (a 24 us run of the dc deck at tt
-gave y1 within 0.4 uV and the same decisions both ways) and cuts the dc deck's
-time by a third (see the CPU section). The schematics of the drawn cells carry
-no wire-load estimates.
+explicitly. `make layout` writes `build/gds/ota1.gds` and `build/gds/sc1.gds`.
+Every other bench simulates the extracted netlists of these two cells, and
+their schematics carry no wire-load estimates.
 
 | Cell | Size | Drawn as |
 |---|---|---|
@@ -268,8 +259,7 @@ their reasons, in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | runs the whole modulator at typical (the `dc` bench) and prints its figures |
-| `make gds` | builds the drawn cells' GDS in `build/gds/` |
-| `make layout` | the GDS and the merged extracted netlists in `build/extracted/` |
+| `make layout` | builds the drawn cells' GDS in `build/gds/` |
 | `make check` | the unit tests, the layout, then `signoff run` on each configuration in `signoff/` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed.rst` |
 | `make spectrum` | 4,096 cycles of a -6 dBFS tone on transistors at tt beside the model, outside CI (hours) |
@@ -286,7 +276,7 @@ matplotlib. CI runs
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a block, and modulator.spice |
-| layout/ | Magic scripts of the drawn cells, the extraction configuration and the transistor merge |
+| layout/ | Magic scripts of the drawn cells |
 | benches/ | ngspice decks, one a figure group, the held-phase include, the command benches, and the characterisation decks in benches/char/ |
 | model/ | the real-number model and its tone testbench |
 | rtl/, tb/, flow/ | the decimator, its benches and its flow script |

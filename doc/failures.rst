@@ -207,17 +207,19 @@ Each failure met while designing biesd2, with its cause and the fix.
      - The decision is scheduled ``CMP_DELAY`` after the clock edge and
        overwrote the power-down preset if ``pd`` rose within that delay.
      - ``dout`` is the decision ORed with ``pd``.
-   * - The transistor dc deck took 18 to 22 minutes, against 5 CPU-minutes
-     - Device evaluation, not the solve, takes the time: 563 MOSFETs, of
-       which 190 were ota1's extracted fingers, each a transistor of its own
-       in Magic's netlist (the input pair alone 64), where the schematic has
-       73.
-     - The benches simulate the extraction with its parallel transistors
-       merged (``layout/merge.tcl``, 38dd7d7): 104 devices in ota1, the same
-       circuit (a 24 us dc run at tt gave y1 within 0.4 uV and the same
-       decisions), and that run took 147 s instead of 220 s. Still above 5
-       CPU-minutes; the rest is listed as ``cpu_time`` in
-       ``signoff/pending``.
+   * - The transistor dc deck took 18 to 22 minutes, against 5 CPU-minutes,
+       and merging the extracted fingers did not help
+     - Device evaluation, not the solve, takes the time (563 MOSFETs, 190 of
+       them ota1's extracted fingers). A netlist with each transistor's
+       parallel fingers merged into one device of m fingers (38dd7d7) ran a
+       24 us dc deck in 147 s against 220 s, but in the whole CI run every dc
+       run still took 1,190 to 1,327 s, as before; and the kit scales each
+       device's mismatch by its mult parameter, not by m, so a merged device
+       drew the mismatch of a single finger.
+     - Reverted (03f1948): the benches simulate signoff's own extraction
+       again. The time stays a miss, listed as ``cpu_time`` in
+       ``signoff/pending``. A short run is no measure of a long one; the CPU
+       of a change is read from whole runs.
    * - The wake-up fallback of the characterisation recognised an unsettled
        record by the text of measure.wake's error
      - A reworded message would have turned the fallback into a failed run.

@@ -6,9 +6,9 @@ CROSSED_BENCHES := startup loop1 loop2 cmfb settling comparator clocks noise
 
 LAYOUT_CELLS := ota1 sc1
 
-.PHONY: all deps test layout plots check clean crossed spectrum characteristics
+.PHONY: all deps test layout gds plots check clean crossed spectrum characteristics
 
-all: deps
+all: deps layout
 	signoff sim signoff/biesd2.toml dc --corner tt
 
 deps:
@@ -17,7 +17,17 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+# the drawn cells' GDS, and the netlists that the benches simulate: signoff's extraction of
+# each (it refuses a layout that does not match its schematic) with its parallel transistors
+# merged by layout/merge.tcl
+layout: gds $(LAYOUT_CELLS:%=build/extracted/%_merged.spice)
+
+gds: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge.tcl
+	signoff extract layout/extract.toml $*
+	tclsh layout/merge.tcl build/extracted/$*.spice > $@.tmp
+	mv $@.tmp $@
 
 # magic exits 0 when the kit's start-up file fails, so the gds is checked for
 build/gds/%.gds: layout/%.tcl

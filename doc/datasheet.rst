@@ -106,7 +106,7 @@ power-down current              at most 1 uA    transistors, ff_hot, clock stopp
 model against transistors       at most 2 %FS   256-cycle mean at three DC inputs
 =============================== =============== ========================================
 
-Main figures from the clean-clone CI run at commit bf5cd9e (``.ci/run``, that is
+Main figures from the clean-clone CI run at commit 2ec176c (``.ci/run``, that is
 ``signoff run signoff/biesd2.toml``), worst over each corner's inputs:
 
 =============================== ======== ======== ======== ======== ======== ===========
@@ -123,8 +123,8 @@ in-band noise, estimate (uV)    18.6     17.2     19.8     17.2     20.1     tra
 
 At tt the active supply current is 166 uA, and with the clock stopped and
 ``pd`` high the analog blocks draw 0.017 uA at ff_hot. Over ten mismatch
-samples at tt the model gives 80.4 to 81.9 dB and the wake-up stays at or below
-1.44 us. No decision of the comparator went against the sign of its input
+samples at tt the model gives 80.9 to 82.1 dB and the wake-up 0.94 to 1.94 us
+(one sample takes a cycle more than the rest; see Power-down and wake-up). No decision of the comparator went against the sign of its input
 (|y2| above 10 mV) in any dc run. The table after the next paragraph holds
 every row of the sign-off configuration at every corner from the same run.
 
@@ -152,7 +152,14 @@ During ``rst`` the summing nodes are tied to vrefn and each integrator's outputs
 are shorted, so the integrating capacitors carry their working common-mode
 charge; the CMFB capacitors sit on their steady references. The wake-up time is
 counted from ``pd`` falling until both bias currents, both tail currents and
-both output common modes stay within 1% of their steady values.
+both output common modes stay within 1% of their steady values, read once a
+cycle. In the CI run at 2ec176c it is 0.94 to 1.44 us at the five corners
+without mismatch, and 0.94 to 1.94 us over ten mismatch samples at tt. In the
+worst sample OTA1's output common mode settles at 0.777 V, 23 mV below
+nominal; the switched-capacitor CMFB takes off about 60% of the error a
+cycle and leaves it 1.15% off at the sample 1.44 us after ``pd`` falls, so
+that sample is ready one cycle later. The margin to the 2 us limit is under
+one cycle there.
 
 .. image:: wakeup_tt.png
 
@@ -188,7 +195,10 @@ Layout
 
 The first integrator (ota1 and sc1) is drawn from the kit's device generators
 by two Magic scripts (``layout/ota1.tcl``, ``layout/sc1.tcl``), and every bench
-simulates the extraction of these two cells. The other blocks are schematics.
+simulates the extraction of these two cells (capacitance only). From 2ec176c on
+the parallel fingers of each extracted transistor are merged into one device
+written ``m=N mult=N``: the same circuit, with the mismatch of N fingers drawn
+once. The other blocks are schematics.
 
 ========= ================ ===================================================================
 Cell      Size             Drawn as
@@ -223,7 +233,10 @@ Pending
 prints it. Every row of the specification is met at every corner in the run
 above. The stretch rows are printed and gate nothing: 82 dB SNDR
 is missed at tt (81.7 dB) and ff_hot (81.6 dB), and the 1 us wake-up everywhere
-but ff_hot. A transistor-level spectrum of 4,096 cycles (``make spectrum``,
-several CPU-hours at tt) has not been run yet, so no transistor SNDR is given
-here; the model gives the SNDR rows. The whole CI run takes far longer than its
-30-minute aim (see the README's CPU section).
+but ff_hot. The transistor-level spectrum of 4,096 cycles (``make spectrum``)
+has no figure: at 3.9 CPU-seconds a cycle it needs about 4.4 CPU-hours on one
+thread, and the two starts made were stopped unfinished, so no transistor SNDR
+is given here; the model gives the SNDR rows, and the model against the
+transistors is held by the 256-cycle DC means (at most 0.78 %FS apart). The
+whole CI run takes 50 minutes against its 30-minute aim (see the README's CPU
+section).

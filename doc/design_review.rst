@@ -80,9 +80,11 @@ exercises the case. Where that bench is not yet met, the item stands in
      - A budget of 5 CPU-minutes per 256-cycle run and 170 in all; wake-up
        steady values read at 10 us.
      - The README records the CPU time of the dc runs and of the whole CI
-       run. Not met: at bf5cd9e the transistor deck of a 256-cycle dc run took 18
-       to 22 minutes under eight-way load and the whole CI run about 56
-       minutes; the README's CPU section gives the cause and what was tried.
+       run. Not met: at 2ec176c the transistor deck of a 256-cycle dc run took
+       15 to 20 minutes under eight-way load (1,018 CPU-seconds at tt, run
+       beside the same deck on the unmerged extraction) and the whole
+       clean-clone CI run 50 minutes; the
+       README's CPU section gives the cause and what was tried.
    * - 8
      - Power-down leakage shares added up to exactly 1 uA, and a clock
        generator of minimum inverters alone leaks about 0.2 uA at ff, 85 C.

@@ -207,19 +207,30 @@ Each failure met while designing biesd2, with its cause and the fix.
      - The decision is scheduled ``CMP_DELAY`` after the clock edge and
        overwrote the power-down preset if ``pd`` rose within that delay.
      - ``dout`` is the decision ORed with ``pd``.
-   * - The transistor dc deck took 18 to 22 minutes, against 5 CPU-minutes,
-       and merging the extracted fingers did not help
-     - Device evaluation, not the solve, takes the time (563 MOSFETs, 190 of
-       them ota1's extracted fingers). A netlist with each transistor's
-       parallel fingers merged into one device of m fingers (38dd7d7) ran a
-       24 us dc deck in 147 s against 220 s, but in the whole CI run every dc
-       run still took 1,190 to 1,327 s, as before; and the kit scales each
-       device's mismatch by its mult parameter, not by m, so a merged device
-       drew the mismatch of a single finger.
-     - Reverted (03f1948): the benches simulate signoff's own extraction
-       again. The time stays a miss, listed as ``cpu_time`` in
-       ``signoff/pending``. A short run is no measure of a long one; the CPU
-       of a change is read from whole runs.
+   * - The transistor dc deck took 18 to 22 minutes, against 5 CPU-minutes
+     - Device evaluation, not the solve, takes the time: 563 MOSFETs, of
+       which 190 were ota1's extracted fingers, each a transistor of its own
+       in Magic's netlist (the input pair alone 64), where 104 distinct
+       devices suffice.
+     - The benches simulate the extraction with each transistor's parallel
+       fingers merged (``layout/merge.tcl``). A whole 264-cycle dc deck at
+       tt without mismatch (where mult plays no part), both netlists run side
+       by side under the same load: 1,018 CPU-seconds merged against
+       1,275, with 50,973 and 50,962 accepted time points and 333,623 and
+       333,317 Newton iterations.
+       Still above 5 CPU-minutes; the rest is listed as ``cpu_time`` in
+       ``signoff/pending``.
+   * - The first merge (38dd7d7) carried only m, and a whole CI run showed no
+       gain
+     - The kit divides a device's mismatch by its ``mult`` parameter, not by
+       m, so each merged device drew the mismatch of a single finger. The CI
+       run that followed had nine simulations on eight cores (a tone run
+       beside it), and each dc run took 1,190 to 1,327 s, inside the spread
+       of the two runs before; a 24 us run had promised a third less.
+     - Reverted (03f1948), measured on two whole dc decks side by side (the
+       entry above), and merged again as ``m=N mult=N`` (2ec176c), the kit's
+       own schematic convention. The CPU of a change is read from whole runs
+       of equal load, not from a short run or from runs of different load.
    * - The wake-up fallback of the characterisation recognised an unsettled
        record by the text of measure.wake's error
      - A reworded message would have turned the fallback into a failed run.

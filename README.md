@@ -49,75 +49,99 @@ across the outputs narrow the differential noise bandwidth.
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone at commit bf5cd9e with
+The figures below come from `.ci/run` in a clean clone at commit 2ec176c with
 the specification beside it and an empty HOME (`signoff run` on
 `signoff/biesd2.toml` and `signoff/integrator1.toml`, five corners: tt; ss and
 ff at -40 C and 85 C, 1.62 V and 1.98 V). ota1 and sc1 were simulated from
-their extracted layouts and the other blocks from their schematics; the SNDR
+their extracted layouts (parallel fingers merged, see Layout) and the other
+blocks from their schematics; the SNDR
 rows come from the model with block parameters characterised at each corner.
 The worst value over the corners is given; `doc/characteristics.rst` has every
 row at every corner, generated from the same run.
 
 That run ended `SIGNOFF PASS` for both configurations and `.ci/run` exited 0
-after about 56 minutes: 79 pytest tests passed, the layout was built, every
+after 50 minutes: 94 pytest tests passed, the layout was built, every
 row of the specification and of the project was met at every corner, and every
 planted fault was caught.
 
 | Row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| sndr (model) | at least 76 dB | 81.56 dB | ff_hot | met | CI bf5cd9e |
-| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 80.37 dB | tt sample 4 | met | CI bf5cd9e |
-| sndr_stretch (model) | at least 82 dB | 81.56 dB | ff_hot | missed (stretch), met at ss_cold, ss_hot, ff_cold | CI bf5cd9e |
-| agreement, model against transistors | at most 2 %FS | 0.78 %FS | ss_cold and ss_hot | met | CI bf5cd9e |
-| function_tt | at most 2 %FS | 0.47 %FS | tt, -0.45 FS | met | CI bf5cd9e |
-| function | at most 2 %FS | 1.09 %FS | ss_hot, 0.55 FS | met | CI bf5cd9e |
-| decision_errors | at most 0 | 0 | every corner and input | met | CI bf5cd9e |
-| wakeup, wakeup_running_clock | at most 2 us | 1.44 us | tt | met | CI bf5cd9e |
-| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt sample 1 | met | CI bf5cd9e |
-| wakeup_stretch | at most 1 us | 1.44 us | tt | missed (stretch) | CI bf5cd9e |
-| settling, extracted ota1 and sc1 | at most 200 ns | 140.5 ns | ss_cold | met | CI bf5cd9e |
-| settling_low_cm, input CM 0.7 V | at most 200 ns | 140.5 ns | ss_cold | met | CI bf5cd9e |
-| phase_margin, extracted ota1 and sc1 | at least 60 deg | 85.0 deg | ff_cold | met | CI bf5cd9e |
-| phase_margin_hold | at least 60 deg | 82.0 deg | ff_cold | met | CI bf5cd9e |
-| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met | CI bf5cd9e |
-| cmfb1_margin / cmfb2_margin | at least 45 deg | 79.1 / 69.6 deg | ss_hot / ss_cold | met | CI bf5cd9e |
-| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met | CI bf5cd9e |
-| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) | CI bf5cd9e |
-| noise_share | at most 10 % | 9.0 % | ss_hot | met | CI bf5cd9e |
-| active_current | at most 500 uA | 166 uA | tt | met | CI bf5cd9e |
-| powerdown_current | at most 1 uA | 0.017 uA | ff_hot | met | CI bf5cd9e |
-| startup | at most 2 us | 0 us | every corner | met | CI bf5cd9e |
-| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 6.39 / 0.58 ns | ss_hot / ff_cold | met | CI bf5cd9e |
-| delayed_phase_min / max | 2 to 5 ns | 2.87 / 4.21 ns | ff_cold / ss_hot | met | CI bf5cd9e |
-| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met | CI bf5cd9e |
-| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met | CI bf5cd9e |
-| flow_violations | 0 | 0 | | met | CI bf5cd9e |
-| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met | CI bf5cd9e |
+| sndr (model) | at least 76 dB | 81.56 dB | ff_hot | met | CI 2ec176c |
+| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 80.89 dB | tt sample 9 | met | CI 2ec176c |
+| sndr_stretch (model) | at least 82 dB | 81.56 dB | ff_hot | missed (stretch), met at ss_cold, ss_hot, ff_cold | CI 2ec176c |
+| agreement, model against transistors | at most 2 %FS | 0.78 %FS | ss_cold and ss_hot | met | CI 2ec176c |
+| function_tt | at most 2 %FS | 0.47 %FS | tt, -0.45 FS | met | CI 2ec176c |
+| function | at most 2 %FS | 1.09 %FS | ss_hot, 0.55 FS | met | CI 2ec176c |
+| decision_errors | at most 0 | 0 | every corner and input | met | CI 2ec176c |
+| wakeup, wakeup_running_clock | at most 2 us | 1.44 us | tt | met | CI 2ec176c |
+| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.94 us | tt sample 1; the other nine 0.94 to 1.44 us (see Power-down and wake-up) | met | CI 2ec176c |
+| wakeup_stretch | at most 1 us | 1.44 us | tt | missed (stretch) | CI 2ec176c |
+| settling, extracted ota1 and sc1 | at most 200 ns | 140.5 ns | ss_cold | met | CI 2ec176c |
+| settling_low_cm, input CM 0.7 V | at most 200 ns | 140.5 ns | ss_cold | met | CI 2ec176c |
+| phase_margin, extracted ota1 and sc1 | at least 60 deg | 85.0 deg | ff_cold | met | CI 2ec176c |
+| phase_margin_hold | at least 60 deg | 82.0 deg | ff_cold | met | CI 2ec176c |
+| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met | CI 2ec176c |
+| cmfb1_margin / cmfb2_margin | at least 45 deg | 79.1 / 69.6 deg | ss_hot / ss_cold | met | CI 2ec176c |
+| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met | CI 2ec176c |
+| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) | CI 2ec176c |
+| noise_share | at most 10 % | 9.0 % | ss_hot | met | CI 2ec176c |
+| active_current | at most 500 uA | 166 uA | tt | met | CI 2ec176c |
+| powerdown_current | at most 1 uA | 0.017 uA | ff_hot | met | CI 2ec176c |
+| startup | at most 2 us | 0 us | every corner | met | CI 2ec176c |
+| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 6.39 / 0.58 ns | ss_hot / ff_cold | met | CI 2ec176c |
+| delayed_phase_min / max | 2 to 5 ns | 2.87 / 4.21 ns | ff_cold / ss_hot | met | CI 2ec176c |
+| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met | CI 2ec176c |
+| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met | CI 2ec176c |
+| flow_violations | 0 | 0 | | met | CI 2ec176c |
+| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met | CI 2ec176c |
 
-In the same run (CI bf5cd9e) the planted faults were caught: the start-up branch fails `startup`, OTA2's cascodes on the
-wrong bias take the model to about 36.5 dB at every corner and fail `sndr`, the
-dropped comb delay fails `decimator_bench` (5,287 failures), and the unwired
-Ci1 unit is refused by LVS in `integrator1`. `doc/crossed.rst` has the crossed
-corners (run at cb43cd7, before the model work); `make spectrum`, the
-4,096-cycle transistor tone run, has not been run yet.
+In the same run (CI 2ec176c) the planted faults were caught: the start-up
+branch fails `startup` (20 us at tt), OTA2's cascodes on the wrong bias take
+the model to 36.3 to 36.8 dB at every corner and fail `sndr`, the dropped comb
+delay fails `decimator_bench` (5,287 failures), and the unwired Ci1 unit is
+refused by LVS in `integrator1`. Against the run before it (bf5cd9e, whose
+extraction had a transistor for every finger) every figure agrees to four
+digits (the agreement rows read 0 where they read 0.0001, as the gap is now
+taken from counts of ones) but the two mismatch rows, whose ten samples are
+other draws once the merged devices draw once for N fingers: sndr_mismatch
+80.89 dB against 80.37 dB, and wakeup_mismatch 1.94 us against 1.44 us. `doc/crossed.rst` has the crossed
+corners (run at cb43cd7, before the model work). `make spectrum`, the
+4,096-cycle transistor tone run, has no figure: it needs about 4.4 CPU-hours
+(see CPU time), and the two starts made were stopped unfinished.
 
 ### CPU time
 
 Each ngspice run is one thread; signoff ran up to eight at once on 8 cores.
-The whole clean-clone `.ci/run` at bf5cd9e took about 56 minutes, of which
-`signoff/biesd2.toml`'s rows took 3,142 s. The transistor deck of a 256-cycle
-dc run took 1,073 to 1,324 s of wall time under that load, against the plan's
-5 CPU-minutes, and the characterisation and the model add about one minute to
-each dc run. The cost is the whole circuit's: 2,476 equations (the kit's MOSFET models carry a body
-resistor network, so each device brings internal nodes), about 150 accepted
-time points a cycle, nearly all within 10 ns of the two clock edges, and Gear,
-which resolves every decision, takes about half again the time points of the
-trapezoidal rule. A larger Newton limit (itl4 = 30) left the 2,254 rejected
-points of a 24 us run unchanged, so the rejections come from the error control
-and not from Newton. The trapezoidal rule at the default charge tolerance is
-about twice as fast, but lets the comparator resolve against y2.
-The whole `.ci/run` is therefore well over its 30-minute aim; this is a miss,
-recorded here until the cost is won back.
+The whole clean-clone `.ci/run` at 2ec176c took 50 minutes, of which
+`signoff/biesd2.toml`'s rows took 2,734 s; the transistor deck of a 256-cycle
+dc run took 908 to 1,206 s of wall time under that load (1,073 to 1,341 s in
+the run at bf5cd9e and the unfinished one at ea0c61c, before the merge). The plan gives it 5
+CPU-minutes, and the characterisation and the model add about half a minute
+to each dc run.
+
+Where the time goes, from `rusage all` on the dc deck at tt (264 cycles, Gear
+at the default tolerances), run twice side by side under the same load on the
+extraction with a transistor for every finger and on the merged one: 50,962
+and 50,973 accepted time points, 18,833 and 18,814 rejected, 333,317 and
+333,623 Newton iterations (4.8 a point), and 1,275 against 1,018 CPU-seconds.
+Of the analysis time 78% went to loading the devices and about 10% to factoring
+the matrix (3,061 and 2,631 equations: the kit's MOSFET models carry a
+body-resistor network, so each device brings internal nodes). Of the 193
+accepted points a cycle, 153 fall in the 10 ns after the two clock edges,
+where the clock generator's phases, the DAC and the comparator switch one
+after another, and 16 sit at the 20 ns step limit. Merging the extracted
+fingers (563 MOSFETs down to 477) took a fifth of the CPU. Of what is left the
+clock generator is 192 devices and OTA1 104. Gear takes about half again the
+time points of the trapezoidal rule, which at the default charge tolerance let
+the comparator resolve against y2; a larger Newton limit (itl4 = 30) left the
+rejected points of a 24 us run unchanged, so they come from the error control.
+
+The tone run of `make spectrum` is 4,104 cycles of the same circuit, about
+4.4 CPU-hours at 3.9 CPU-seconds a cycle: as long as a working session here
+once CI shares the cores.
+
+The whole `.ci/run` is thus 50 minutes against its 30-minute aim: a miss,
+listed as `cpu_time` in `signoff/pending` until the cost is won back.
 
 ## Blocks
 
@@ -139,9 +163,19 @@ the input.
 
 The first integrator is drawn: `layout/ota1.tcl` and `layout/sc1.tcl` are Magic
 scripts that draw each device with the kit's generators and place and wire it
-explicitly. `make layout` writes `build/gds/ota1.gds` and `build/gds/sc1.gds`.
-Every other bench simulates the extracted netlists of these two cells, and
-their schematics carry no wire-load estimates.
+explicitly. `make gds` writes `build/gds/ota1.gds` and `build/gds/sc1.gds`;
+`make layout` also extracts each with `signoff extract layout/extract.toml`
+(capacitance only; it refuses a layout that does not match its schematic) and
+merges its parallel transistors with `layout/merge.tcl` into
+`build/extracted/CELL_merged.spice`, the netlist that every other bench
+simulates (the `extracted` key of both configurations). Magic gives each drawn
+finger a transistor of its own, 190 in ota1 where 104 distinct devices of one
+to 32 fingers suffice. A merged device carries `m=N mult=N`, as the kit's
+xschem symbols write it: m multiplies the device, and the kit divides its
+mismatch by mult, so one draw stands for N fingers. The fingers share their
+nets, so the merge changes no circuit; it takes a fifth of the CPU of a dc run
+(see the CPU section). The schematics of the drawn cells carry no wire-load
+estimates.
 
 | Cell | Size | Drawn as |
 |---|---|---|
@@ -172,6 +206,17 @@ following phase 2; a static latch then holds it low until `pd` rises again.
 | rst | summing nodes tied to vrefn, each integrator's outputs shorted P to N |
 | cmfbrst | CMFB sense capacitors off the outputs and preset, cmc tied to the replica bias |
 | latchrst | SR latch held at q = 1 |
+
+The wake-up time counts from `pd` falling until both bias currents, both tail
+currents and both output common modes stay within 1% of their steady values,
+read once a cycle. Without mismatch it is 0.94 to 1.44 us at the five corners.
+Over the ten mismatch samples at tt of the run at 2ec176c it is 0.94 to
+1.94 us: in sample 1 OTA1's output common mode settles 23 mV below its
+nominal 0.8 V (0.777 V), and the switched-capacitor CMFB, which takes off
+about 60% of the error a cycle, leaves it 1.15% off at the sample 1.44 us
+after `pd` falls, so that sample needs one cycle more (read from that sample's
+wakeup.dat in the CI run with measure.wake's sampling). The margin to the 2 us limit is
+therefore under one cycle in the worst sample.
 
 ## Benches
 
@@ -259,7 +304,8 @@ their reasons, in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | runs the whole modulator at typical (the `dc` bench) and prints its figures |
-| `make layout` | builds the drawn cells' GDS in `build/gds/` |
+| `make gds` | builds the drawn cells' GDS in `build/gds/` |
+| `make layout` | the GDS and the merged extracted netlists in `build/extracted/` |
 | `make check` | the unit tests, the layout, then `signoff run` on each configuration in `signoff/` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed.rst` |
 | `make spectrum` | 4,096 cycles of a -6 dBFS tone on transistors at tt beside the model, outside CI (hours) |
@@ -276,7 +322,7 @@ matplotlib. CI runs
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a block, and modulator.spice |
-| layout/ | Magic scripts of the drawn cells |
+| layout/ | Magic scripts of the drawn cells, the extraction configuration and the transistor merge |
 | benches/ | ngspice decks, one a figure group, the held-phase include, the command benches, and the characterisation decks in benches/char/ |
 | model/ | the real-number model and its tone testbench |
 | rtl/, tb/, flow/ | the decimator, its benches and its flow script |

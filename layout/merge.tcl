@@ -3,8 +3,9 @@
 # Magic extracts each drawn finger as a transistor of its own, so the first integrator's
 # layout simulates as 210 transistors where 124 distinct devices suffice: the input pair
 # alone is 64 fingers. Transistors of one model with the same gate, body, parameters and
-# pair of source/drain nets are one device of N fingers (a MOSFET model is symmetric in
-# source and drain). With capacitance-only extraction the fingers share their nets, so the
+# pair of source/drain nets are one device of N fingers; a finger turned round joins them
+# only where its drain and source areas and perimeters are equal, as the model is then
+# symmetric. With capacitance-only extraction the fingers share their nets, so the
 # merged netlist is the same circuit; every other line passes through unchanged.
 #
 # A merged device carries m=N, which multiplies it, and mult=N, by which the kit divides the
@@ -82,7 +83,23 @@ foreach line $lines {
         }
     }
     set params [lsort $params]
-    set key [list $inside $model $gate $body [lsort [list $drain $source]] $params]
+    # a finger turned round is the same device only where its drain and source sides match
+    set nets [list $drain $source]
+    array unset side
+    foreach word $params {
+        regexp {^(\w+)=(\S+)$} $word -> parameter setting
+        set side($parameter) $setting
+    }
+    foreach {a b} {ad as pd ps nrd nrs} {
+        if {[info exists side($a)] != [info exists side($b)]
+                || ([info exists side($a)] && $side($a) ne $side($b))} {
+            set nets [list drain $drain source $source]
+        }
+    }
+    if {[llength $nets] == 2} {
+        set nets [lsort $nets]
+    }
+    set key [list $inside $model $gate $body $nets $params]
     if {[dict exists $devices $key]} {
         dict set devices $key count [expr {[dict get $devices $key count] + $count}]
         incr merged

@@ -22,3 +22,8 @@ X0 a g b s sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .subckt third a b g s
 X0 a g b s sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends third
+.subckt sides a b g s
+X0 a g b s sky130_fd_pr__nfet_01v8 ad=0.2 as=0.4 pd=1 ps=2 w=1 l=0.15
+X1 a g b s sky130_fd_pr__nfet_01v8 ad=0.2 as=0.4 pd=1 ps=2 w=1 l=0.15
+X2 b g a s sky130_fd_pr__nfet_01v8 ad=0.2 as=0.4 pd=1 ps=2 w=1 l=0.15
+.ends sides

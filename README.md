@@ -327,7 +327,7 @@ matplotlib. CI runs
 | model/ | the real-number model and its tone testbench |
 | rtl/, tb/, flow/ | the decimator, its benches and its flow script |
 | measure/ | the wake-up, settling, start-up, DC-mean, decision, noise, spectrum and tone-bit measurements (Python) |
-| tests/ | unit tests of measure/, planted faults in tests/faults/, test inputs in tests/cases/ |
+| tests/ | unit tests of measure/ and of layout/merge.tcl, planted faults in tests/faults/, test inputs in tests/cases/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossed/, spectrum/ | the configurations of the runs outside CI |
 | doc/ | datasheet, design review, design failures, crossed corners, pictures and their scripts |

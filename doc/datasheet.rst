@@ -238,5 +238,5 @@ has no figure: at 3.9 CPU-seconds a cycle it needs about 4.4 CPU-hours on one
 thread, and the two starts made were stopped unfinished, so no transistor SNDR
 is given here; the model gives the SNDR rows, and the model against the
 transistors is held by the 256-cycle DC means (at most 0.78 %FS apart). The
-whole CI run takes 50 minutes against its 30-minute aim (see the README's CPU
-section).
+whole CI run takes 50 to 59 minutes against its 30-minute aim (see the
+README's CPU section).

@@ -83,7 +83,7 @@ exercises the case. Where that bench is not yet met, the item stands in
        run. Not met: at 2ec176c the transistor deck of a 256-cycle dc run took
        15 to 20 minutes under eight-way load (1,018 CPU-seconds at tt, run
        beside the same deck on the unmerged extraction) and the whole
-       clean-clone CI run 50 minutes; the
+       clean-clone CI run 50 minutes (59 at e207d58, the same work); the
        README's CPU section gives the cause and what was tried.
    * - 8
      - Power-down leakage shares added up to exactly 1 uA, and a clock

@@ -62,7 +62,9 @@ row at every corner, generated from the same run.
 That run ended `SIGNOFF PASS` for both configurations and `.ci/run` exited 0
 after 50 minutes: 94 pytest tests passed, the layout was built, every
 row of the specification and of the project was met at every corner, and every
-planted fault was caught.
+planted fault was caught. The clean-clone run at e207d58 (a change to the merge
+that leaves both merged netlists as they were) passed too, with 95 tests and
+every figure the same, in 59 minutes.
 
 | Row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
@@ -115,7 +117,11 @@ Each ngspice run is one thread; signoff ran up to eight at once on 8 cores.
 The whole clean-clone `.ci/run` at 2ec176c took 50 minutes, of which
 `signoff/biesd2.toml`'s rows took 2,734 s; the transistor deck of a 256-cycle
 dc run took 908 to 1,206 s of wall time under that load (1,073 to 1,341 s in
-the run at bf5cd9e and the unfinished one at ea0c61c, before the merge). The plan gives it 5
+the run at bf5cd9e and the unfinished one at ea0c61c, before the merge). The
+run at e207d58, with the same netlists and every figure the same, took 59
+minutes (rows 3,263 s, dc decks 1,133 to 1,416 s): the wall time of the same
+work moves by a fifth between runs on this machine, so the CPU of a change is
+read from runs side by side, as below. The plan gives it 5
 CPU-minutes, and the characterisation and the model add about half a minute
 to each dc run.
 
@@ -140,7 +146,7 @@ The tone run of `make spectrum` is 4,104 cycles of the same circuit, about
 4.4 CPU-hours at 3.9 CPU-seconds a cycle: as long as a working session here
 once CI shares the cores.
 
-The whole `.ci/run` is thus 50 minutes against its 30-minute aim: a miss,
+The whole `.ci/run` is thus 50 to 59 minutes against its 30-minute aim: a miss,
 listed as `cpu_time` in `signoff/pending` until the cost is won back.
 
 ## Blocks

@@ -236,3 +236,12 @@ Each failure met while designing biesd2, with its cause and the fix.
      - A reworded message would have turned the fallback into a failed run.
      - measure.wake takes ``--unsettled SECONDS`` and raises a distinct
        error for an unsettled record (01cd41e).
+   * - layout/merge.tcl could join a finger turned round whose drain and
+       source areas differ
+     - The first merge keyed each transistor on its pair of source/drain nets
+       in either order, so a finger with its larger junction on the other net
+       would have been counted with the wrong areas. The extraction of ota1
+       and sc1 holds no such pair, so no netlist was wrong.
+     - A finger turned round joins only where its ad/as, pd/ps and nrd/nrs
+       are equal (e207d58, with a test); both merged netlists are byte for
+       byte as before.

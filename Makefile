@@ -24,7 +24,8 @@ layout: gds $(LAYOUT_CELLS:%=build/extracted/%_merged.spice)
 
 gds: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/extracted/%_merged.spice: build/gds/%.gds layout/merge.tcl
+# signoff extract names the nets and orders the ports from the schematic
+build/extracted/%_merged.spice: build/gds/%.gds analog/%.spice layout/extract.toml layout/merge.tcl
 	signoff extract layout/extract.toml $*
 	tclsh layout/merge.tcl build/extracted/$*.spice > $@.tmp
 	mv $@.tmp $@

@@ -102,9 +102,11 @@ foreach line $lines {
     set key [list $inside $model $gate $body $nets $params]
     if {[dict exists $devices $key]} {
         dict set devices $key count [expr {[dict get $devices $key count] + $count}]
+        dict set devices $key joined 1
         incr merged
     } else {
-        dict set devices $key [dict create words [list $name $drain $gate $source $body $model {*}$params] count $count]
+        dict set devices $key [dict create words [list $name $drain $gate $source $body $model {*}$params] \
+            count $count joined 0 line $line]
         lappend output [list device $key]
     }
 }
@@ -116,11 +118,11 @@ foreach entry $output {
         puts $value
         continue
     }
+    # a transistor that nothing joined stands as it was written
     set device [dict get $devices $value]
-    set count [dict get $device count]
-    if {$count == 1} {
-        puts [join [dict get $device words] " "]
+    if {[dict get $device joined]} {
+        puts "[join [dict get $device words] " "] m=[dict get $device count] mult=[dict get $device count]"
     } else {
-        puts "[join [dict get $device words] " "] m=$count mult=$count"
+        puts [dict get $device line]
     }
 }

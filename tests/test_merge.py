@@ -96,6 +96,15 @@ def test_a_multiplier_it_cannot_carry_on_fails(tmp_path, extra):
     assert done.stdout == ""
 
 
+def test_a_lone_transistor_stands_as_written(tmp_path):
+    line = "X0 a g b s sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=3"
+    path = tmp_path / "lone.spice"
+    path.write_text(".subckt pair a b g s\n" + line + "\n.ends pair\n")
+    done = merge(path)
+    assert done.returncode == 0, done.stderr
+    assert line in done.stdout.splitlines()
+
+
 def test_missing_file_fails(tmp_path):
     done = merge(tmp_path / "absent.spice")
     assert done.returncode != 0

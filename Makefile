@@ -64,15 +64,17 @@ crossed: deps
 	-signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --schematic --corner $(CROSSED_CORNERS) -j 4 --out build/crossed > build/crossed.log 2>&1
 	tclsh crossed/table.tcl build/crossed/spec/values.csv $$(git rev-parse --short HEAD) $(CROSSED_BENCHES) > doc/crossed.rst
 
-# 4,096 counted cycles of a -6 dBFS tone on transistors at tt (hours on one core), beside
-# the model on the same record with its noise off; the figures land in build/spectrum.log,
-# and the transistors' spectrum in doc/spectrum_transistors_tt.png
+# 4,096 counted cycles of a -6 dBFS tone on transistors at tt and ff_hot (hours each on one core),
+# beside the model's spread over 50 such records with its noise off; the figures land in
+# build/spectrum.log, and the transistors' spectra in doc/spectrum_transistors_CORNER.png
 spectrum: deps layout
 	mkdir -p build
-	signoff sim spectrum/spectrum.toml tone tone_model --corner tt -j 2 --out build/spectrum > build/spectrum.log 2>&1; status=$$?; cat build/spectrum.log; exit $$status
+	signoff sim spectrum/spectrum.toml tone tone_model --corner tt,ff_hot -j 4 --out build/spectrum > build/spectrum.log 2>&1; status=$$?; cat build/spectrum.log; exit $$status
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
-	PYTHONPATH=. $(PYTHON) doc/plots/curves.py spectrum build/spectrum/spec/tone/tt/tone.bits doc/spectrum_transistors_tt.png \
-		"transistors at tt, -6 dBFS, 4,096 cycles, commit $$(git rev-parse --short HEAD)"
+	for corner in tt ff_hot; do \
+		PYTHONPATH=. $(PYTHON) doc/plots/curves.py spectrum build/spectrum/spec/tone/$$corner/tone.bits doc/spectrum_transistors_$$corner.png \
+			"transistors at $$corner, -6 dBFS, 4,096 cycles, commit $$(git rev-parse --short HEAD)" || exit 1; \
+	done
 
 # the datasheet's table of every row at every corner, from the last whole signoff run
 characteristics:

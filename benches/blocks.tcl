@@ -13,6 +13,12 @@ proc blocks::cpu {} {
     return [expr {($user + $system + $children_user + $children_system) / 100.0}]
 }
 
+# a step's wall and cpu seconds, printed
+proc took {name started cpu} {
+    puts [format "step %s: %.1f s, cpu %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}] \
+        [expr {[blocks::cpu] - $cpu}]]
+}
+
 proc blocks::step {name script} {
     variable timings
     set wall [clock milliseconds]
@@ -209,34 +215,40 @@ proc write_defparams {params path} {
     close $handle
 }
 
-# The model with these parameters, compiled with model/tone_tb.sv and run in dir with the given
-# plusargs. Returns its bits, read from bits.txt and checked to be count zeros and ones.
-proc run_model {dir params count args} {
+# the model with these parameters, compiled with model/tone_tb.sv into dir/model.vvp
+proc compile_model {dir params} {
     set root $blocks::root
     write_defparams $params [file join $dir params.sv]
     if {[catch {exec iverilog -g2012 -o [file join $dir model.vvp] [file join $root model biesd2.sv] \
             [file join $root model tone_tb.sv] [file join $dir params.sv] 2>@1} message]} {
         error "iverilog: $message"
     }
-    file delete [file join $dir bits.txt]
+    return [file join $dir model.vvp]
+}
+
+# One record of the compiled model, run in folder with the given plusargs. Returns its bits,
+# read from folder/bits.txt and checked to be count zeros and ones.
+proc model_record {folder model count args} {
+    file mkdir $folder
+    file delete [file join $folder bits.txt]
     set here [pwd]
-    cd $dir
-    set failed [catch {exec vvp -n model.vvp {*}$args > model.log 2>@1} message]
+    cd $folder
+    set failed [catch {exec vvp -n $model {*}$args > model.log 2>@1} message]
     cd $here
     if {$failed} {
-        error "vvp: $message, see [file join $dir model.log]"
+        error "vvp: $message, see [file join $folder model.log]"
     }
-    if {![file exists [file join $dir bits.txt]]} {
-        error "the model wrote no bits.txt, see [file join $dir model.log]"
+    if {![file exists [file join $folder bits.txt]]} {
+        error "the model wrote no bits.txt, see [file join $folder model.log]"
     }
-    set handle [open [file join $dir bits.txt]]
+    set handle [open [file join $folder bits.txt]]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
     set bits {}
     foreach line $lines {
         set line [string trim $line]
         if {$line ni {0 1}} {
-            error "the model's bits.txt holds '$line'"
+            error "[file join $folder bits.txt] holds '$line'"
         }
         lappend bits $line
     }
@@ -244,4 +256,8 @@ proc run_model {dir params count args} {
         error "the model wrote [llength $bits] bits, not $count"
     }
     return $bits
+}
+
+proc run_model {dir params count args} {
+    return [model_record $dir [compile_model $dir $params] $count {*}$args]
 }

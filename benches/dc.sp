@@ -35,6 +35,7 @@ cdoutb doutb 0 20f
 
 .control
 run
+rusage all
 let clk = v(clk)
 let pd = v(pd)
 let rst = v(xmod.rst)

@@ -68,6 +68,22 @@ if {![dict exists $transistors mean_fs]} {
 }
 puts [format "transistor_run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
+# ngspice's own account of the run: analysis cpu seconds, time points, newton iterations
+set handle [open [file join $dir dc.log]]
+set log [read $handle]
+close $handle
+foreach {pattern name} {
+    {Total analysis time \(seconds\) = (\S+)} transistor_cpu_s
+    {Accepted timepoints = (\d+)} transistor_points
+    {Rejected timepoints = (\d+)} transistor_rejected
+    {Transient iterations = (\d+)} transistor_iterations
+} {
+    if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
+        fail "dc.log has no line matching '$pattern'"
+    }
+    puts "$name = $value"
+}
+
 # model: the same corner's block parameters, the same input and window
 set started [clock milliseconds]
 if {[catch {characterise [file join $dir blocks]} parameters]} {

@@ -7,11 +7,6 @@ proc fail {message} {
     exit 1
 }
 
-proc took {name started cpu} {
-    puts [format "step %s: %.1f s, cpu %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}] \
-        [expr {[blocks::cpu] - $cpu}]]
-}
-
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)]} {
         fail "$name is not set"

@@ -34,6 +34,7 @@ cdoutb doutb 0 20f
 
 .control
 run
+rusage all
 let clk = v(clk)
 let pd = v(pd)
 let rst = v(xmod.rst)

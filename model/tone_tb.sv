@@ -17,6 +17,7 @@ module tb;
     integer tone_bin = 79;
     real amplitude = 0.0;
     real dc = 0.0;
+    real offset = 0.0;
     integer counted = 0;
     integer bits;
     real started;
@@ -24,8 +25,9 @@ module tb;
     biesd2 dut (.vinp(vinp), .vinn(vinn), .vrefp(vrefp), .vrefn(vrefn),
                 .clk(clk), .pd(pd), .dout(dout), .doutb(doutb));
 
+    // offset delays the tone's start by that many clock periods
     function automatic real signal(input real t);
-        signal = dc + amplitude * $sin(2.0 * PI * tone_bin * (t - started) / (cycles * PERIOD));
+        signal = dc + amplitude * $sin(2.0 * PI * tone_bin * (t - started - offset * PERIOD) / (cycles * PERIOD));
     endfunction
 
     initial begin
@@ -33,6 +35,7 @@ module tb;
         void'($value$plusargs("tone_bin=%d", tone_bin));
         void'($value$plusargs("amplitude=%f", amplitude));
         void'($value$plusargs("dc=%f", dc));
+        void'($value$plusargs("offset=%f", offset));
         bits = $fopen("bits.txt", "w");
         if (bits == 0) begin
             $display("bits.txt can't be written");

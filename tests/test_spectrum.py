@@ -117,7 +117,7 @@ def test_ideal_loop_at_minus_6_dbfs(tmp_path):
     out = command(write(tmp_path / "bits.txt", bits))
     assert out.returncode == 0, out.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.stdout.splitlines())}
-    assert list(figures) == ["sndr_db", "signal_dbfs", "tone_hz"]
+    assert list(figures) == ["sndr_db", "signal_dbfs", "tone_hz", "hd2_dbc", "hd3_dbc"]
     assert 80 < figures["sndr_db"] < 88
     assert figures["signal_dbfs"] == pytest.approx(-6.02, abs=0.05)
     assert figures["tone_hz"] == pytest.approx(81 * FS / 2**16, rel=1e-4)
@@ -142,6 +142,110 @@ def test_sign_and_inversion_keep_the_sndr(tmp_path):
 def test_bits_map_to_plus_and_minus_one(tmp_path):
     bits = modulate(coherent(4096, 5))
     assert np.array_equal(spectrum.read(write(tmp_path / "bits.txt", bits)), 2.0 * bits - 1)
+
+
+# harmonics, in the tone deck's record: bin 5 of 4,096 cycles, so the band ends at bin 16
+
+def distorted(count, cycles, order, dbc, shift=0.0):
+    """coherent() with harmonic order at dbc below it, delayed by shift samples."""
+    time = np.arange(count) - shift
+    return (0.5 * np.sin(2 * np.pi * cycles * time / count + 0.3)
+            + 0.5 * 10 ** (dbc / 20) * np.sin(2 * np.pi * order * cycles * time / count + 1.1))
+
+
+@pytest.mark.parametrize("order, other", [(2, 3), (3, 2)])
+@pytest.mark.parametrize("count, cycles", [(4096, 5), (2**16, 79)])
+def test_harmonic_reads_at_its_level(order, other, count, cycles):
+    figures = spectrum.measure(distorted(count, cycles, order, -70) + tones(count, [], 1e-6), 128, FS)
+    assert figures[f"hd{order}_dbc"] == pytest.approx(-70, abs=0.2)
+    assert figures[f"hd{other}_dbc"] < -100
+
+
+@pytest.mark.parametrize("order, other", [(2, 3), (3, 2)])
+def test_harmonic_through_the_loop(order, other):
+    figures = spectrum.measure(2 * modulate(distorted(4096, 5, order, -60)) - 1, 128, FS)
+    assert figures[f"hd{order}_dbc"] == pytest.approx(-60, abs=1)
+    assert figures[f"hd{other}_dbc"] < -75
+
+
+def test_twice_the_harmonic_reads_6_db_more():
+    base = spectrum.measure(2 * modulate(distorted(4096, 5, 2, -60)) - 1, 128, FS)
+    doubled = spectrum.measure(2 * modulate(distorted(4096, 5, 2, -60 + 20 * np.log10(2))) - 1, 128, FS)
+    assert doubled["hd2_dbc"] - base["hd2_dbc"] == pytest.approx(6.02, abs=1)
+
+
+def test_harmonic_beyond_the_band_is_absent(tmp_path):
+    """At bin 6 the third harmonic falls on bin 18, past the band's last bin."""
+    values = distorted(4096, 6, 3, -40) + tones(4096, [], 1e-6)
+    figures, notes = spectrum.analyse(values, 128, FS)
+    assert "hd3_dbc" not in figures
+    assert figures["hd2_dbc"] < -100
+    assert notes == ["hd3_dbc is absent: harmonic 3 at 8789.06 Hz lies outside the 7812.5 Hz band"]
+    out = command(write(tmp_path / "values.txt", values))
+    assert out.returncode == 0, out.stderr
+    assert "hd3_dbc =" not in out.stdout
+    assert "note: hd3_dbc is absent" in out.stdout
+
+
+def test_harmonic_among_the_signal_bins_is_absent():
+    figures, notes = spectrum.analyse(distorted(4096, 4, 2, -60) + tones(4096, [], 1e-6), 128, FS)
+    assert "hd2_dbc" not in figures and "hd3_dbc" in figures
+    assert "among the signal's bins" in notes[0]
+
+
+# spread over records that differ by chance
+
+def loop_records(count, cycles, records=24, order=2, dbc=-np.inf):
+    """Ideal-loop records as -1 and +1, the tone of record k starting k/records of a sample late."""
+    return [2 * modulate(distorted(count, cycles, order, dbc, k / records)) - 1 for k in range(records)]
+
+
+def test_spread_of_the_ideal_loop():
+    figures, notes = spectrum.spread(loop_records(4096, 5))
+    assert notes == []
+    assert list(figures) == ["sndr_median_db", "sndr_p05_db", "sndr_p95_db", "hd2_floor_dbc", "hd3_floor_dbc",
+                             "records"]
+    assert 76 < figures["sndr_p05_db"] < figures["sndr_median_db"] < figures["sndr_p95_db"] < 95
+    assert figures["hd2_floor_dbc"] < -75 and figures["hd3_floor_dbc"] < -75
+    assert figures["records"] == 24
+
+
+def test_floor_follows_a_harmonic_in_every_record():
+    figures, _ = spectrum.spread(loop_records(4096, 5, order=3, dbc=-60))
+    assert figures["hd3_floor_dbc"] == pytest.approx(-60, abs=1)
+    assert figures["hd2_floor_dbc"] < -75
+
+
+def test_spread_needs_enough_records():
+    with pytest.raises(wave.WaveError, match="fewer than"):
+        spectrum.spread(loop_records(4096, 5, records=5))
+
+
+def test_spread_refuses_records_of_other_lengths():
+    records = loop_records(4096, 5)
+    records[3] = records[3][:2048]
+    with pytest.raises(wave.WaveError, match="length"):
+        spectrum.spread(records)
+
+
+def test_spread_refuses_records_of_other_tones():
+    records = loop_records(4096, 5)
+    records[7] = 2 * modulate(coherent(4096, 7)) - 1
+    with pytest.raises(wave.WaveError, match="tones differ"):
+        spectrum.spread(records)
+
+
+def test_spread_command(tmp_path):
+    paths = [write(tmp_path / f"bits{k}.txt", (values > 0).astype(int))
+             for k, values in enumerate(loop_records(4096, 5))]
+    out = command(*paths[:1], *paths[1:], "--spread")
+    assert out.returncode == 0, out.stderr
+    assert "hd2_floor_dbc = " in out.stdout and "records = 24" in out.stdout
+    out = command(*paths)
+    assert out.returncode != 0 and "--spread" in out.stderr
+    out = command(*paths[:-1], CASES / "garbled_bits.txt", "--spread")
+    assert out.returncode != 0 and "line 4" in out.stderr
+    assert "sndr_median_db" not in out.stdout
 
 
 # files that must fail

@@ -88,22 +88,22 @@ xropan rpa ph1 outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0
 xropap rpa ph1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrrpan rpa ph2 vrefp vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrrpap rpa ph2b vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrpa rcm rpa sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 88 fF, 1.67 times the sense half
+xcrpa rcm rpa sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8  $ 160 fF, three times the sense half: each phase 1 leaves a quarter of the preset error
 xropbn rpb ph1 outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xropbp rpb ph1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrrpbn rpb ph2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrrpbp rpb ph2b vrefn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrpb rcm rpb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcrpb rcm rpb sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 xronan rna ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xronap rna ph1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrrnan rna ph2 vrefp vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrrnap rna ph2b vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrna rcm rna sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcrna rcm rna sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 xronbn rnb ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xronbp rnb ph1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrrnbn rnb ph2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrrnbp rnb ph2b vrefn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrnb rcm rnb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcrnb rcm rnb sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 xrcmcn rcm ph1 cmc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrcmcp rcm ph1b cmc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrcmbn rcm ph2 vb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -107,10 +107,10 @@ set capacitors {
     xcsna r 5   5   cmc sna
     xcspb l 5   5   cmc spb
     xcsnb r 5   5   cmc snb
-    xcrpa l 6.5 6.5 rcm rpa
-    xcrna r 6.5 6.5 rcm rna
-    xcrpb l 6.5 6.5 rcm rpb
-    xcrnb r 6.5 6.5 rcm rnb
+    xcrpa l 8.8 8.8 rcm rpa
+    xcrna r 8.8 8.8 rcm rna
+    xcrpb l 8.8 8.8 rcm rpb
+    xcrnb r 8.8 8.8 rcm rnb
     xcln  l 13.56 13.56 outn outp
     xclp  r 13.56 13.56 outp outn
 }

@@ -4,148 +4,98 @@ xp y a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} 
 cw1 y vss 0.3f
 .ends clockgen_inv
 
-.subckt clockgen_nand2 a b y vddd vss wn=0.84 wp=1
-xna y a stack vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ twice the inverter for the stack
-xnb stack b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ twice the inverter for the stack
-xpa y a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ l=0.2 for leakage
-xpb y b vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ l=0.2 for leakage
-cw1 y vss 0.5f
-cw2 stack vss 0.2f
-.ends clockgen_nand2
+* s rises once setb1 and setb2 are both low and stays high until clr. The set stack and clr
+* overpower the long keeper, so the stage holds its state statically without a clock.
+.subckt clockgen_stage setb1 setb2 clr s sb vddd vss wn=0.42 wp=1
+xs1 mid setb1 vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper
+xs2 s setb2 mid vddd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper
+xclr s clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+xn sb s vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ sized for the load on sb
+xp sb s vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ sized for the load on sb
+xkn s sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xkp s sb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+cw1 s vss 0.5f
+cw2 sb vss 0.5f
+.ends clockgen_stage
 
-.subckt clockgen_nor2 a b y vddd vss wn=0.42 wp=2
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum width
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum width
-xpa stack a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ wide for the stack, l=0.2 for leakage
-xpb y b stack vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ wide for the stack, l=0.2 for leakage
-cw1 y vss 0.5f
-cw2 stack vss 0.2f
-.ends clockgen_nor2
+* y falls once ck, en and other are all high, its stack closed by a footer on en shared by both
+* phases. The long pull-down stack makes the fall slow, which keeps this phase off until the
+* other phase's last complement is at its rail.
+.subckt clockgen_gate ck en other foot y vddd vss
+xpck y ck vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast release
+xpen y en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+xpother y other vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds y until other is near its rail
+xnother y other n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak stack sets the gap
+xnck n1 ck foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak stack sets the gap
+cw1 y vss 2f
+.ends clockgen_gate
 
-* y rises only through the stacked pull-up into its load capacitor, which sets the non-overlap gap
-.subckt clockgen_norfb a fb y vddd vss
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
-xnb y fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
-xpa s1 a vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of five sets the gap
-xpb s2 fb s1 vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of five sets the gap
-xpc s3 fb s2 vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of five sets the gap
-xpd s4 fb s3 vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of five sets the gap
-xpe y fb s4 vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of five sets the gap
-xc vss y vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, about 20 fF
-cw1 y vss 0.5f
-cw2 s4 vss 0.2f
-.ends clockgen_norfb
-
-* y follows a and rises through a poly resistor into a gate capacitor, an rc that spreads
+* y falls with a and rises through a poly resistor into a gate capacitor, an rc that spreads
 * far less over the corners than a transistor delay
 .subckt clockgen_delay a y vddd vss
-xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
-xp1 mid a vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.2 for leakage
-xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall of y
-xp2 top mid vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small beside the resistor
-xr top y vss sky130_fd_pr__res_high_po w=0.35 l=35 $ about 36 kOhm, with xc 3 ns to half rail
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall
+xp top a vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small beside the resistor
+xr top y vss sky130_fd_pr__res_high_po w=0.35 l=28 $ about 29 kOhm
 xc vddd y vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverted over the whole rise, about 120 fF
-cw1 mid vss 0.5f
-cw2 top vss 0.5f
-cw3 y vss 0.5f
+cw1 top vss 0.5f
+cw2 y vss 0.5f
 .ends clockgen_delay
 
-* drives y from a while en is high
-.subckt clockgen_clkinv a en enb y vddd vss
-xn1 y en n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
-xn2 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
-xp1 y enb p1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the stacked pull-down
-xp2 p1 a vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the stacked pull-down
-cw1 y vss 0.3f
-.ends clockgen_clkinv
-
-* rising-edge flip-flop, q held low while clr is high
-.subckt clockgen_dff d ck ckb clr q vddd vss
-xin d ckb ck master vddd vss clockgen_clkinv
-xmaster master clr master_q vddd vss clockgen_nor2 wn=0.42 wp=0.84
-xhold master_q ck ckb master vddd vss clockgen_clkinv
-xpass master_q ck ckb slave vddd vss clockgen_clkinv
-xslave slave clr q vddd vss clockgen_nor2 wn=0.42 wp=0.84
-xkeep q ckb ck slave vddd vss clockgen_clkinv
-cw1 master vss 0.5f
-cw2 slave vss 0.5f
-.ends clockgen_dff
+* passes a to y while sel is high
+.subckt clockgen_select a sel selb y vddd vss
+xn y sel a vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows a within 0.2 ns into 60 fF
+xp y selb a vddd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ follows a within 0.2 ns into 60 fF
+.ends clockgen_select
 
 .subckt clockgen vddd vss clk pd q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb cmfbrst cmfbrstb latchrst clkc
 
-* clock input
 xckb clk ckb vddd vss clockgen_inv wn=0.64 wp=1.5
-xck ckb ck vddd vss clockgen_inv wn=0.64 wp=1.5
 
-* reset sequence
-xen vddd ckb ck pd en vddd vss clockgen_dff
-xcmfb en ck ckb pd cmfb_done vddd vss clockgen_dff
-xrst cmfb_done ck ckb pd rst_done vddd vss clockgen_dff
+* reset sequence, one stage a half cycle
+xsync pd ckb pd sync syncb vddd vss clockgen_stage
+xen syncb clk pd en enb vddd vss clockgen_stage
+xcmfb enb ckb pd cmfb_done cmfbrst vddd vss clockgen_stage wn=0.6 wp=2
+xcount cmfbrst clk pd count countb vddd vss clockgen_stage
+xrst countb ckb pd rst_done rst vddd vss clockgen_stage wn=1 wp=3
+xcmfbrstb cmfbrst cmfbrstb vddd vss clockgen_inv wn=0.6 wp=2
+xrstb rst rstb vddd vss clockgen_inv wn=1 wp=3
 
-* comparator preset released in the first phase 2 after rst falls, then held by a static
-* latch: a flip-flop re-clocked every cycle upset its held state in a whole-circuit run
-xlatchs rst_done ckb latch_setb vddd vss clockgen_nand2
-xlatchsi latch_setb latch_set vddd vss clockgen_inv
-xlatchq pd latch_hold latch_done vddd vss clockgen_nor2
-xlatchh latch_done latch_set latch_hold vddd vss clockgen_nor2
+* comparator preset released in the first phase 2 after rst falls, then held statically:
+* a flip-flop re-clocked every cycle upset its held state in a whole-circuit run
+xlatch rst ph2b pd latch_done latchrst vddd vss clockgen_stage
 
-* non-overlap
-xoff1 ck en ph1_off vddd vss clockgen_nand2
-xoff2 ckb en ph2_off vddd vss clockgen_nand2
-xon1 ph1_off ph2d ph1_on vddd vss clockgen_norfb
-xon2 ph2_off ph1d ph2_on vddd vss clockgen_norfb
+* phases, only one of whose gates conducts at a time
+xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak stack sets the gap, en at the bottom sees no swing
 
 * phase 1
-xdrive1 ph1_on ph1_drive vddd vss clockgen_inv wn=1 wp=3
-xdrive1b ph1_drive ph1b_drive vddd vss clockgen_inv wn=0.7 wp=2
-xph1 ph1_drive ph1 vddd vss clockgen_inv wn=1.5 wp=6
-xph1b ph1b_drive ph1b vddd vss clockgen_inv wn=1.5 wp=6
-xclkc ph1_drive clkc vddd vss clockgen_inv wn=0.6 wp=2
-xdelay1 ph1_drive ph1_delayed vddd vss clockgen_delay
-xdrive1db ph1_delayed ph1db_drive vddd vss clockgen_inv wn=0.7 wp=2
-xdrive1d ph1db_drive ph1d_drive vddd vss clockgen_inv wn=1 wp=3
-xph1db ph1db_drive ph1db vddd vss clockgen_inv wn=1.5 wp=6
-xph1d ph1d_drive ph1d vddd vss clockgen_inv wn=1.5 wp=6
+xgate1 clk en ph2db foot ph1off vddd vss clockgen_gate
+xph1 ph1off ph1 vddd vss clockgen_inv wn=1.5 wp=4
+xph1b ph1 ph1b vddd vss clockgen_inv wn=1.5 wp=4
+xclkc ph1off clkc vddd vss clockgen_inv wn=0.6 wp=1.5
+xdelay1 ph1 ph1late vddd vss clockgen_delay
+xph1d ph1late ph1d vddd vss clockgen_inv wn=1.5 wp=4
+xph1db ph1d ph1db vddd vss clockgen_inv wn=1.5 wp=4
 
 * phase 2
-xdrive2 ph2_on ph2_drive vddd vss clockgen_inv wn=1 wp=3
-xdrive2b ph2_drive ph2b_drive vddd vss clockgen_inv wn=0.7 wp=2
-xph2 ph2_drive ph2 vddd vss clockgen_inv wn=1.5 wp=6
-xph2b ph2b_drive ph2b vddd vss clockgen_inv wn=1.5 wp=6
-xdelay2 ph2_drive ph2_delayed vddd vss clockgen_delay
-xdrive2db ph2_delayed ph2db_drive vddd vss clockgen_inv wn=0.7 wp=2
-xdrive2d ph2db_drive ph2d_drive vddd vss clockgen_inv wn=1 wp=3
-xph2db ph2db_drive ph2db vddd vss clockgen_inv wn=1.5 wp=6
-xph2d ph2d_drive ph2d vddd vss clockgen_inv wn=1.5 wp=6
+xgate2 ckb en ph1db foot ph2off vddd vss clockgen_gate
+xph2 ph2off ph2 vddd vss clockgen_inv wn=1.5 wp=4
+xph2b ph2 ph2b vddd vss clockgen_inv wn=1.5 wp=4
+xdelay2 ph2 ph2late vddd vss clockgen_delay
+xph2d ph2late ph2d vddd vss clockgen_inv wn=2 wp=6 $ also drives one dac select
+xph2db ph2d ph2db vddd vss clockgen_inv wn=2 wp=6 $ also drives one dac select
 
-* dac selects
-xselp ph2d_drive qb dacpb_drive vddd vss clockgen_nor2
-xseln ph2d_drive q dacnb_drive vddd vss clockgen_nor2
-xdrivep dacpb_drive dacp_drive vddd vss clockgen_inv
-xdriven dacnb_drive dacn_drive vddd vss clockgen_inv
-xdacp dacp_drive dacp vddd vss clockgen_inv wn=0.8 wp=3
-xdacpb dacpb_drive dacpb vddd vss clockgen_inv wn=0.8 wp=3
-xdacn dacn_drive dacn vddd vss clockgen_inv wn=0.8 wp=3
-xdacnb dacnb_drive dacnb vddd vss clockgen_inv wn=0.8 wp=3
+* dac selects, steered from ph2d and ph2db; q moves only in phase 1, while both are at rest
+xdacp ph2d q qb dacp vddd vss clockgen_select
+xdacn ph2d qb q dacn vddd vss clockgen_select
+xdacpb ph2db q qb dacpb vddd vss clockgen_select
+xdacnb ph2db qb q dacnb vddd vss clockgen_select
+xdacpoff dacp qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds only
+xdacnoff dacn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds only
+xdacpboff dacpb q vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds only
+xdacnboff dacnb qb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds only
 
-* reset outputs
-xdrivec cmfb_done cmfbrstb_drive vddd vss clockgen_inv
-xcmfbrst cmfb_done cmfbrst vddd vss clockgen_inv wn=0.6 wp=2
-xcmfbrstb cmfbrstb_drive cmfbrstb vddd vss clockgen_inv wn=0.6 wp=2
-xdriver rst_done rstb_drive vddd vss clockgen_inv
-xrstout rst_done rst vddd vss clockgen_inv wn=1 wp=4
-xrstbout rstb_drive rstb vddd vss clockgen_inv wn=1 wp=4
-xlatchrst latch_done latchrst vddd vss clockgen_inv
-
-cw1 ck vss 5f
-cw2 ckb vss 5f
-cw3 en vss 3f
-cw4 ph1_drive vss 3f
-cw5 ph2_drive vss 3f
-cw6 ph1d_drive vss 2f
-cw7 ph2d_drive vss 2f
-cw8 ph1db_drive vss 2f
-cw9 ph2db_drive vss 2f
-cw10 rst_done vss 2f
-cw11 cmfb_done vss 2f
+cw1 ckb vss 2f
+cw2 en vss 2f
+cw3 ph1 vss 1f
+cw4 ph2 vss 1f
 .ends clockgen

@@ -245,3 +245,39 @@ Each failure met while designing biesd2, with its cause and the fix.
      - A finger turned round joins only where its ad/as, pd/ps and nrd/nrs
        are equal (e207d58, with a test); both merged netlists are byte for
        byte as before.
+   * - One of ten mismatch samples at tt woke in 1.94 us, under one cycle
+       from the 2 us limit
+     - While ``cmfbrst`` is high, OTA1's cmc is preset to the replica bias
+       ``vb``, but the mismatched output branches of that sample needed
+       21 mV less. At the release cmc moved by that amount and took charge
+       from the gates of the CMFB devices, which left the output common mode
+       a further 21 mV off, and refresh capacitors of 1.67 times the sense
+       half took off only 60% of it a cycle.
+     - Refresh capacitors three times the sense half (160 fF, efe71e0): each
+       phase 1 leaves a quarter of the error, and the larger capacitance on
+       cmc shrinks the error at the release. The ten samples wake in 0.94 to
+       1.44 us; cmfb1_margin falls by about 4 degrees, to 75 at the worst.
+   * - The smaller clock generator's phase-1 delay came out at 2.26 ns at tt
+     - The delay's MOS capacitor was netlisted with its drain on the delay
+       node, which made it a diode to ground.
+     - Source, drain and body of the capacitor on the rail.
+   * - The smaller clock generator missed strict non-overlap by 0.40 ns at tt
+     - The DAC select complements follow ``ph2db`` through transmission
+       gates and reached 90% about 0.5 ns after it, while phase 1's gate
+       fired as soon as ``ph2db`` crossed its threshold.
+     - Wider select gates, a 1 um PMOS on the gate's feedback input so that
+       it holds until ``ph2db`` is near its rail, and an l = 2 um pull-down
+       stack. The worst strict gap is 0.59 ns at ff_cold (0.58 ns before).
+   * - Delayed phases of the smaller clock generator spread from 2.85 to
+       4.89 ns
+     - Phase 2 was gated by a NOR on ``ph1d``, two loaded inverters after the
+       RC node, and those inverters spread like any transistor delay.
+     - Both phases use the same AND gate on the other phase's delayed
+       complement, one inverter after its RC node: 2.76 to 4.21 ns.
+   * - The smaller clock generator's wake-up rose to 1.2 to 1.94 us
+     - ``cmfbrst`` was set by ``ph1b`` and fell about 1.3 ns after phase 1
+       rose, so the CMFB refresh capacitors joined the outputs while cmc was
+       still tied to the replica. y2's common mode started 25 mV low.
+     - The ``cmfbrst`` stage is set by ``en`` and the rising clock, so the
+       CMFB preset ends about 7 ns before phase 1 begins; 0.94 us at every
+       corner without mismatch.

@@ -93,18 +93,19 @@ Electrical characteristics
 
 The specification's rows, with where each figure comes from:
 
-=============================== =============== ========================================
+=============================== =============== ==================================================
 Characteristic                  Limit           Source
-=============================== =============== ========================================
+=============================== =============== ==================================================
 SNDR, -6 dBFS, 7.8125 kHz band  at least 76 dB  model, block parameters from the corner
 SNDR under mismatch, 10 seeds   at least 76 dB  model, at tt
-wake-up from power-down         at most 2 us    transistors, every corner
+wake-up from power-down         at most 2 us    extracted ota1 and sc1, other blocks schematic
 first-integrator settling, 0.1% at most 200 ns  extracted ota1 and sc1
 OTA1 phase margin               at least 60 deg extracted ota1 and sc1
-active supply current           at most 500 uA  transistors, tt
-power-down current              at most 1 uA    transistors, ff_hot, clock stopped
+active supply current           at most 500 uA  extracted ota1 and sc1, other blocks schematic, tt
+power-down current              at most 1 uA    extracted ota1 and sc1, other blocks schematic,
+                                                ff_hot, clock stopped
 model against transistors       at most 2 %FS   256-cycle mean at three DC inputs
-=============================== =============== ========================================
+=============================== =============== ==================================================
 
 Main figures from the clean-clone CI run at commit 2ec176c (``.ci/run``, that is
 ``signoff run signoff/biesd2.toml``), worst over each corner's inputs:
@@ -143,23 +144,24 @@ Power-down and wake-up
 While ``pd`` is high every phase is low, the bias and both OTAs are clamped
 off, and ``rst``, ``cmfbrst`` and ``latchrst`` are high. The clock may be
 stopped. When ``pd`` falls the clock generator synchronises on the next falling
-clock edge; ``cmfbrst`` falls at the following rising edge and ``rst`` one cycle
-later, at the start of a phase 1. The comparator's latch holds q = 1 through the
-first decision after that, so the first counted bit is always 1, as in the
-model.
+clock edge; ``cmfbrst`` falls at the following rising edge, about 7 ns before
+phase 1 begins, and ``rst`` one cycle later, at the start of a phase 1. The
+comparator's latch holds q = 1 through the first decision after that, so the
+first counted bit is always 1, as in the model. The sequence is held in static
+stages that stop switching once set and that ``pd`` clears without a clock.
 
 During ``rst`` the summing nodes are tied to vrefn and each integrator's outputs
 are shorted, so the integrating capacitors carry their working common-mode
-charge; the CMFB capacitors sit on their steady references. The wake-up time is
-counted from ``pd`` falling until both bias currents, both tail currents and
-both output common modes stay within 1% of their steady values, read once a
-cycle. In the CI run at 2ec176c it is 0.94 to 1.44 us at the five corners
-without mismatch, and 0.94 to 1.94 us over ten mismatch samples at tt. In the
-worst sample OTA1's output common mode settles at 0.777 V, 23 mV below
-nominal; the switched-capacitor CMFB takes off about 60% of the error a
-cycle and leaves it 1.15% off at the sample 1.44 us after ``pd`` falls, so
-that sample is ready one cycle later. The margin to the 2 us limit is under
-one cycle there.
+charge; the CMFB capacitors sit on their steady references and cmc on a
+replica bias. The wake-up time is counted from ``pd`` falling until both bias
+currents, both tail currents and both output common modes stay within 1% of
+their steady values, read once a cycle. Under mismatch the replica's cmc can be
+some 20 mV off what the output branches need, and the release moves OTA1's
+output common mode as far again; OTA1's CMFB refresh capacitors are three times
+the sense half, so each phase 1 leaves a quarter of that error. Over ten
+mismatch samples at tt the wake-up is 0.94 to 1.44 us (``signoff sim
+signoff/biesd2.toml wakeup --corner tt --samples 10`` at 2a13414), one clock
+cycle inside the 2 us limit.
 
 .. image:: wakeup_tt.png
 
@@ -203,7 +205,7 @@ once. The other blocks are schematics.
 ========= ================ ===================================================================
 Cell      Size             Drawn as
 ========= ================ ===================================================================
-ota1      137.2 x 127.7 um input pair in two ABBA rows with dummies at both ends; matched pairs
+ota1      146.4 x 127.7 um input pair in two ABBA rows with dummies at both ends; matched pairs
                            mirrored about one axis; guard rings on every row
 sc1       178.2 x 78.1 um  Cs1 and Ci1 from 0.5 pF MIM units in one common-centroid array with
                            a ring of dummies; top plates to the summing nodes, bottom plates

@@ -6,7 +6,11 @@ requirements and the plan. Each of the first fifteen findings was worked as a
 concrete failing case by reading the plan and recomputing its budgets, without
 simulation: the first thirteen at the first reading, the next two at a second
 reading. Findings 16 to 20 came from a reading of the first landed netlists and
-benches, checked with short runs of the reviewer's own decks at one corner each. The fix column
+benches, checked with short runs of the reviewer's own decks at one corner each.
+Findings 21 to 25 came from a reading of the work planned beyond the
+specification, checked by runs of an ideal loop through ``measure/spectrum.py``;
+finding 26 from a reading of the generated tables. Findings 22 to 25 concern
+the chopped first integrator, which is not built yet. The fix column
 says what the design does now, and the last column names the bench or test that
 exercises the case. Where that bench is not yet met, the item stands in
 ``signoff/pending``.
@@ -226,3 +230,52 @@ exercises the case. Where that bench is not yet met, the item stands in
        (-0.45 and 0.05 FS, and a -6 dBFS tone over 314 cycles) gave no
        decision against y2 with Gear; the trapezoidal rule at 1e-15 C gave 5
        in each.
+   * - 22
+     - The chopped mode's whole-circuit rows at every corner, a fault rerun
+       on a whole-circuit row and wake-up in both modes would add about 90
+       CPU-minutes to a run budgeted at 170.
+     - blocks the work
+     - Open: the chopped first integrator is not built (``signoff/pending``).
+       Its function rows are to run at tt, ss_cold and ff_hot only, and its
+       fault at a short bench.
+     - None yet; the README's CPU section gives the summed CPU of today's run.
+   * - 23
+     - Every chopped-mode row passes with a chopper stuck: the corners carry
+       no mismatch, so OTA1's offset is near zero.
+     - verification gap
+     - Open: the chopped first integrator is not built. A short transistor
+       bench is to show at least 20 dB of offset suppression over ten
+       mismatch samples.
+     - None yet.
+   * - 24
+     - A chop phase derived from clk lands within a gate delay of ph2's fall;
+       an error alternating with chop of 0.1% of y1 costs about 2 dB of SNDR
+       while every DC row still passes.
+     - verification gap
+     - Open: the chopped first integrator is not built. The chop phase is to
+       toggle after ph2d falls, with a clocks row on that order and y1's error
+       after a toggle held to 0.3%.
+     - None yet.
+   * - 25
+     - An 82 dB row in chopped mode has no budget at ff_hot, and chopper
+       switches of about 1 kOhm in series with OTA1's gates add roughly 45% to
+       its input-pair white noise.
+     - wrong figure, an unmeetable row
+     - Open: the chopped first integrator is not built. The chopped mode is
+       to be held to the specification's 76 dB with 82 dB as its stretch, and
+       the switches sized from a chopped-mode noise budget.
+     - None yet.
+   * - 26
+     - The electrical-characteristics table marked every transistor row
+       ``schematic``, settling and phase margin included, which run on the
+       extracted ota1 and sc1, so no figure said whether it came from the
+       model, a schematic or an extracted layout.
+     - wrong label
+     - ``doc/characteristics.tcl`` writes each row's source from its bench:
+       ``model``, ``extracted ota1 and sc1`` (every bench that instantiates
+       the first integrator), ``extracted ota1`` (startup), ``schematic``
+       (clocks, comparator) and ``logic`` (decimator, flow); a bench it does
+       not know stops it.
+     - ``tests/test_characteristics.py`` checks the table against the decks
+       and the configuration's cells; ``doc/characteristics.rst`` is
+       regenerated from the clean-clone run.

@@ -185,7 +185,7 @@ estimates.
 
 | Cell | Size | Drawn as |
 |---|---|---|
-| ota1 | 137.2 x 127.7 um | input pair in two ABBA rows with dummy fingers at both ends; every matched pair, the degeneration resistors and the load capacitors mirrored about one axis; each PMOS row in an n-well ring, each NMOS and resistor row in a substrate ring |
+| ota1 | 146.4 x 127.7 um | input pair in two ABBA rows with dummy fingers at both ends; every matched pair, the degeneration resistors and the load capacitors mirrored about one axis; each PMOS row in an n-well ring, each NMOS and resistor row in a substrate ring |
 | sc1 | 178.2 x 78.1 um | Cs1 and Ci1 from 0.5 pF MIM units in one array, the integrating units of each side point-symmetric about the centre and the two sampling units mirrored across it, a ring of 18 dummies; metal4 top plates to the summing nodes in a centre channel, metal3 bottom plates to the switches beside the array |
 
 `signoff/integrator1.toml` holds the drawn cells alone (DRC, LVS, extraction
@@ -205,7 +205,7 @@ and `rst`, `cmfbrst` and `latchrst` are high. When `pd` falls, the clock
 generator synchronises on the next falling clock edge. `cmfbrst` falls at the
 following rising edge, and `rst` one cycle later, at the start of a phase 1.
 `latchrst` holds q = 1 through the first decision after that and falls in the
-following phase 2; a static latch then holds it low until `pd` rises again.
+following phase 2.
 
 | Signal | While high |
 |---|---|
@@ -213,16 +213,24 @@ following phase 2; a static latch then holds it low until `pd` rises again.
 | cmfbrst | CMFB sense capacitors off the outputs and preset, cmc tied to the replica bias |
 | latchrst | SR latch held at q = 1 |
 
+The sequence is a chain of six static set/clear stages, one for each half
+cycle, each set by the previous stage and a clock level and cleared by `pd`
+alone, so the chain stops switching once the sequence is over and `pd` clears
+it with the clock stopped. `cmfbrst` is set by the rising clock, about 7 ns
+before phase 1 begins, so the CMFB preset has ended when the refresh
+capacitors first meet the outputs.
+
 The wake-up time counts from `pd` falling until both bias currents, both tail
 currents and both output common modes stay within 1% of their steady values,
-read once a cycle. Without mismatch it is 0.94 to 1.44 us at the five corners.
-Over the ten mismatch samples at tt of the run at 2ec176c it is 0.94 to
-1.94 us: in sample 1 OTA1's output common mode settles 23 mV below its
-nominal 0.8 V (0.777 V), and the switched-capacitor CMFB, which takes off
-about 60% of the error a cycle, leaves it 1.15% off at the sample 1.44 us
-after `pd` falls, so that sample needs one cycle more (read from that sample's
-wakeup.dat in the CI run with measure.wake's sampling). The margin to the 2 us limit is
-therefore under one cycle in the worst sample.
+read once a cycle. In the slowest sample of an earlier run (1.94 us at tt)
+the cmc preset, taken from a replica bias, was 21 mV off what the mismatched
+output branches needed, and the release moved OTA1's output common mode as far
+again. OTA1's CMFB refresh capacitors are therefore three times the sense half
+(160 fF), so that each phase 1 leaves a quarter of the error. Over the ten
+mismatch samples at tt the wake-up is now 0.94 to 1.44 us
+(`signoff sim signoff/biesd2.toml wakeup --corner tt --samples 10` at 2a13414),
+one cycle inside the 2 us limit, which the project row
+`wakeup_mismatch_margin` (at most 1.5 us) holds.
 
 ## Benches
 

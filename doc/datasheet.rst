@@ -130,11 +130,12 @@ samples at tt the model gives 80.9 to 82.1 dB and the wake-up 0.94 to 1.94 us
 every row of the sign-off configuration at every corner from the same run.
 
 The characterised block parameters at tt (``signoff sim signoff/biesd2.toml
-model --corner tt`` at ffda691): OTA1 65.8 dB gain, 11.0 ns settling time
+model --corner tt`` in ``make plots`` at fd529db): OTA1 65.8 dB gain, 11.0 ns settling time
 constant, 14.8 V/us slew and 0.79 V differential swing; OTA2 66.7 dB, 6.2 ns,
 45.4 V/us and 0.79 V; input-referred in-band noise 15.7 uV white and 10.0 uV
 1/f; comparator offset 0.003 mV without mismatch (-5.2 to 2.2 mV over the ten
-samples) and 1.41 ns decision time; wake-up 1.2 us.
+samples, from an earlier run) and 1.41 ns decision time; wake-up 0.7 us. That run's
+model gives 81.4 dB.
 
 .. include:: characteristics.rst
 
@@ -166,7 +167,7 @@ cycle inside the 2 us limit.
 .. image:: wakeup_tt.png
 
 The curve is the second wake-up of the ``wakeup`` bench at tt (``pd`` falls just
-after a counted clock edge), from ``make plots`` at ffda691; ``ib1`` is on the
+after a counted clock edge), from ``make plots`` at fd529db; ``ib1`` is on the
 right-hand scale.
 
 Decimator
@@ -221,12 +222,12 @@ Curves
 .. image:: spectrum_model_tt.png
 
 Output spectrum of the model at tt, 65,536 counted cycles of a -6 dBFS tone at
-2.411 kHz (Blackman-Harris window), from ``make plots`` at ffda691.
+2.411 kHz (Blackman-Harris window), from ``make plots`` at fd529db.
 
 .. image:: settling_ss_cold.png
 
 Largest step of the first integrator, extracted, at ss_cold, from ``make
-plots`` at ffda691 (140.5 ns to 0.1%).
+plots`` at fd529db (140.0 ns to 0.1%).
 
 Pending
 -------

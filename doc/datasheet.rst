@@ -107,27 +107,29 @@ power-down current              at most 1 uA    extracted ota1 and sc1, other bl
 model against transistors       at most 2 %FS   256-cycle mean at three DC inputs
 =============================== =============== ==================================================
 
-Main figures from the clean-clone CI run at commit 2ec176c (``.ci/run``, that is
-``signoff run signoff/biesd2.toml``), worst over each corner's inputs:
+Main figures from the clean-clone CI run at commit dbd2d10 (``.ci/run``, that is
+``signoff run signoff/biesd2.toml``), worst over each corner's inputs. Rows
+marked extracted come from the extracted ota1 and sc1 with the other blocks'
+schematics:
 
 =============================== ======== ======== ======== ======== ======== ===========
 Characteristic                  tt       ss_cold  ss_hot   ff_cold  ff_hot   From
 =============================== ======== ======== ======== ======== ======== ===========
-SNDR, -6 dBFS (dB)              81.7     82.8     82.3     82.1     81.6     model
-wake-up (us)                    1.44     1.44     1.2      1.44     0.94     transistors
-settling to 0.1% (ns)           100.5    140.5    126.9    79.6     73.5     extracted
+SNDR, -6 dBFS (dB)              81.4     82.0     82.2     81.9     82.4     model
+wake-up (us)                    0.94     0.94     0.94     1.44     1.2      extracted
+settling to 0.1% (ns)           88.1     140.0    126.3    80.1     74.8     extracted
 OTA1 phase margin (deg)         86.0     87.1     87.1     85.0     85.2     extracted
-DC transfer error (%FS)         0.47     0.47     1.09     0.47     0.47     transistors
-model against transistors (%FS) 0.00     0.78     0.78     0.00     0.00     both
-in-band noise, estimate (uV)    18.6     17.2     19.8     17.2     20.1     transistors
+DC transfer error (%FS)         0.47     0.47     0.47     0.47     0.47     extracted
+model against transistors (%FS) 0.78     0.78     0.78     0.00     0.00     both
+in-band noise, estimate (uV)    18.6     17.2     19.8     17.2     20.1     extracted
 =============================== ======== ======== ======== ======== ======== ===========
 
 At tt the active supply current is 166 uA, and with the clock stopped and
-``pd`` high the analog blocks draw 0.017 uA at ff_hot. Over ten mismatch
-samples at tt the model gives 80.9 to 82.1 dB and the wake-up 0.94 to 1.94 us
-(one sample takes a cycle more than the rest; see Power-down and wake-up). No decision of the comparator went against the sign of its input
-(|y2| above 10 mV) in any dc run. The table after the next paragraph holds
-every row of the sign-off configuration at every corner from the same run.
+``pd`` high the analog blocks draw 0.016 uA at ff_hot. Over ten mismatch
+samples at tt the model gives 81.1 to 82.5 dB and the wake-up 0.94 to 1.44 us.
+No decision of the comparator went against the sign of its input (|y2| above
+10 mV) in any dc run. The table after the next paragraph holds every row of
+the sign-off configuration at every corner from the same run, with its source.
 
 The characterised block parameters at tt (``signoff sim signoff/biesd2.toml
 model --corner tt`` in ``make plots`` at fd529db): OTA1 65.8 dB gain, 11.0 ns settling time
@@ -234,12 +236,10 @@ Pending
 
 ``signoff/pending`` lists what is not yet done, each with its reason, and CI
 prints it. Every row of the specification is met at every corner in the run
-above. The stretch rows are printed and gate nothing: 82 dB SNDR
-is missed at tt (81.7 dB) and ff_hot (81.6 dB), and the 1 us wake-up everywhere
-but ff_hot. The transistor-level spectrum of 4,096 cycles (``make spectrum``)
-has no figure: at 3.9 CPU-seconds a cycle it needs about 4.4 CPU-hours on one
-thread, and the two starts made were stopped unfinished, so no transistor SNDR
-is given here; the model gives the SNDR rows, and the model against the
-transistors is held by the 256-cycle DC means (at most 0.78 %FS apart). The
-whole CI run takes 50 to 59 minutes against its 30-minute aim (see the
-README's CPU section).
+above. The stretch rows are printed and gate nothing: 82 dB SNDR is missed at
+tt (81.4 dB), ss_cold (81.96 dB) and ff_cold (81.9 dB), and the 1 us wake-up at
+ff_cold (1.44 us) and ff_hot (1.2 us). The whole CI run takes 44 minutes and
+255 CPU-minutes against 30 minutes and 170 CPU-minutes, and a 256-cycle
+transistor deck 700 to 900 CPU-seconds against 300 (see the README's CPU
+section). The chopped first integrator and the programmable oversampling
+ratio are not built.

@@ -49,105 +49,108 @@ across the outputs narrow the differential noise bandwidth.
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone at commit 2ec176c with
+The figures below come from `.ci/run` in a clean clone at commit dbd2d10 with
 the specification beside it and an empty HOME (`signoff run` on
 `signoff/biesd2.toml` and `signoff/integrator1.toml`, five corners: tt; ss and
 ff at -40 C and 85 C, 1.62 V and 1.98 V). ota1 and sc1 were simulated from
 their extracted layouts (parallel fingers merged, see Layout) and the other
-blocks from their schematics; the SNDR
-rows come from the model with block parameters characterised at each corner.
-The worst value over the corners is given; `doc/characteristics.rst` has every
-row at every corner, generated from the same run.
+blocks from their schematics; the SNDR rows come from the model with block
+parameters characterised at each corner. The worst value over the corners is
+given; `doc/characteristics.rst` has every row at every corner, with its
+source, generated from the same run.
 
 That run ended `SIGNOFF PASS` for both configurations and `.ci/run` exited 0
-after 50 minutes: 94 pytest tests passed, the layout was built, every
-row of the specification and of the project was met at every corner, and every
-planted fault was caught. The clean-clone run at e207d58 (a change to the merge
-that leaves both merged netlists as they were) passed too, with 95 tests and
-every figure the same, in 59 minutes.
+after 44 minutes: 117 pytest tests passed, the layout was built, every row of
+the specification and of the project was met at every corner, and every
+planted fault was caught.
 
 | Row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| sndr (model) | at least 76 dB | 81.56 dB | ff_hot | met | CI 2ec176c |
-| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 80.89 dB | tt sample 9 | met | CI 2ec176c |
-| sndr_stretch (model) | at least 82 dB | 81.56 dB | ff_hot | missed (stretch), met at ss_cold, ss_hot, ff_cold | CI 2ec176c |
-| agreement, model against transistors | at most 2 %FS | 0.78 %FS | ss_cold and ss_hot | met | CI 2ec176c |
-| function_tt | at most 2 %FS | 0.47 %FS | tt, -0.45 FS | met | CI 2ec176c |
-| function | at most 2 %FS | 1.09 %FS | ss_hot, 0.55 FS | met | CI 2ec176c |
-| decision_errors | at most 0 | 0 | every corner and input | met | CI 2ec176c |
-| wakeup, wakeup_running_clock | at most 2 us | 1.44 us | tt | met | CI 2ec176c |
-| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.94 us | tt sample 1; the other nine 0.94 to 1.44 us (see Power-down and wake-up) | met | CI 2ec176c |
-| wakeup_stretch | at most 1 us | 1.44 us | tt | missed (stretch) | CI 2ec176c |
-| settling, extracted ota1 and sc1 | at most 200 ns | 140.5 ns | ss_cold | met | CI 2ec176c |
-| settling_low_cm, input CM 0.7 V | at most 200 ns | 140.5 ns | ss_cold | met | CI 2ec176c |
-| phase_margin, extracted ota1 and sc1 | at least 60 deg | 85.0 deg | ff_cold | met | CI 2ec176c |
-| phase_margin_hold | at least 60 deg | 82.0 deg | ff_cold | met | CI 2ec176c |
-| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met | CI 2ec176c |
-| cmfb1_margin / cmfb2_margin | at least 45 deg | 79.1 / 69.6 deg | ss_hot / ss_cold | met | CI 2ec176c |
-| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met | CI 2ec176c |
-| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) | CI 2ec176c |
-| noise_share | at most 10 % | 9.0 % | ss_hot | met | CI 2ec176c |
-| active_current | at most 500 uA | 166 uA | tt | met | CI 2ec176c |
-| powerdown_current | at most 1 uA | 0.017 uA | ff_hot | met | CI 2ec176c |
-| startup | at most 2 us | 0 us | every corner | met | CI 2ec176c |
-| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 6.39 / 0.58 ns | ss_hot / ff_cold | met | CI 2ec176c |
-| delayed_phase_min / max | 2 to 5 ns | 2.87 / 4.21 ns | ff_cold / ss_hot | met | CI 2ec176c |
-| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met | CI 2ec176c |
-| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met | CI 2ec176c |
-| flow_violations | 0 | 0 | | met | CI 2ec176c |
-| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met | CI 2ec176c |
+| sndr (model) | at least 76 dB | 81.37 dB | tt | met | CI dbd2d10 |
+| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 81.06 dB | tt | met | CI dbd2d10 |
+| sndr_stretch (model) | at least 82 dB | 81.37 dB | tt | missed (stretch) at tt, ss_cold, ff_cold; met at ss_hot, ff_hot | CI dbd2d10 |
+| agreement, model against transistors | at most 2 %FS | 0.78 %FS | tt, ss_cold, ss_hot | met | CI dbd2d10 |
+| function_tt | at most 2 %FS | 0.47 %FS | tt | met | CI dbd2d10 |
+| function | at most 2 %FS | 0.47 %FS | every corner | met | CI dbd2d10 |
+| decision_errors | at most 0 | 0 | every corner and input | met | CI dbd2d10 |
+| wakeup, wakeup_running_clock | at most 2 us | 1.44 us | ff_cold | met | CI dbd2d10 |
+| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt | met | CI dbd2d10 |
+| wakeup_mismatch_margin, 10 seeds at tt | at most 1.5 us | 1.44 us | tt | met | CI dbd2d10 |
+| wakeup_stretch | at most 1 us | 1.44 us | ff_cold | missed (stretch) at ff_cold and ff_hot, met elsewhere | CI dbd2d10 |
+| settling, extracted ota1 and sc1 | at most 200 ns | 140.0 ns | ss_cold | met | CI dbd2d10 |
+| settling_low_cm, input CM 0.7 V | at most 200 ns | 141.0 ns | ss_cold | met | CI dbd2d10 |
+| phase_margin, extracted ota1 and sc1 | at least 60 deg | 85.0 deg | ff_cold | met | CI dbd2d10 |
+| phase_margin_hold | at least 60 deg | 82.5 deg | ff_cold | met | CI dbd2d10 |
+| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met | CI dbd2d10 |
+| cmfb1_margin / cmfb2_margin | at least 45 deg | 75.4 / 69.6 deg | ss_hot / ss_cold | met | CI dbd2d10 |
+| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met | CI dbd2d10 |
+| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) | CI dbd2d10 |
+| noise_share | at most 10 % | 9.0 % | ss_hot | met | CI dbd2d10 |
+| active_current | at most 500 uA | 166 uA | tt | met | CI dbd2d10 |
+| powerdown_current | at most 1 uA | 0.016 uA | ff_hot | met | CI dbd2d10 |
+| startup | at most 2 us | 0 us | every corner | met | CI dbd2d10 |
+| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 9.87 / 0.59 ns | ss_hot / ff_cold | met | CI dbd2d10 |
+| delayed_phase_min / max | 2 to 5 ns | 2.76 / 4.21 ns | ff_cold / ss_hot | met | CI dbd2d10 |
+| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met | CI dbd2d10 |
+| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met | CI dbd2d10 |
+| flow_violations | 0 | 0 | | met | CI dbd2d10 |
+| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met | CI dbd2d10 |
 
-In the same run (CI 2ec176c) the planted faults were caught: the start-up
-branch fails `startup` (20 us at tt), OTA2's cascodes on the wrong bias take
-the model to 36.3 to 36.8 dB at every corner and fail `sndr`, the dropped comb
-delay fails `decimator_bench` (5,287 failures), and the unwired Ci1 unit is
-refused by LVS in `integrator1`. Against the run before it (bf5cd9e, whose
-extraction had a transistor for every finger) every figure agrees to four
-digits (the agreement rows read 0 where they read 0.0001, as the gap is now
-taken from counts of ones) but the two mismatch rows, whose ten samples are
-other draws once the merged devices draw once for N fingers: sndr_mismatch
-80.89 dB against 80.37 dB, and wakeup_mismatch 1.94 us against 1.44 us. `doc/crossed.rst` has the crossed
-corners (run at cb43cd7, before the model work). `make spectrum`, the
-4,096-cycle transistor tone run, has no figure: it needs about 4.4 CPU-hours
-(see CPU time), and the two starts made were stopped unfinished.
+In the same run the planted faults were caught: the start-up branch fails
+`startup` (20 us at tt), OTA2's cascodes on the wrong bias take the model to
+36.3 to 36.8 dB at every corner and fail `sndr`, the dropped comb delay fails
+`decimator_bench` (5,287 failures), and the unwired Ci1 unit is refused by LVS
+in `integrator1`. Against the run at 2ec176c, the clock generator of 95
+transistors (192 before) and OTA1's larger CMFB refresh capacitors moved the
+wake-up rows (wakeup_mismatch from 1.94 to 1.44 us), the clock rows and the
+model figures, whose characterised wake-up time is now 0.7 us at tt instead of
+1.2 us: sndr at tt 81.37 dB against 81.7 dB, at ff_hot 82.38 dB against
+81.56 dB. `doc/crossed.rst` has the crossed corners (see Crossed corners).
 
 ### CPU time
 
-Each ngspice run is one thread; signoff ran up to eight at once on 8 cores.
-The whole clean-clone `.ci/run` at 2ec176c took 50 minutes, of which
-`signoff/biesd2.toml`'s rows took 2,734 s; the transistor deck of a 256-cycle
-dc run took 908 to 1,206 s of wall time under that load (1,073 to 1,341 s in
-the run at bf5cd9e and the unfinished one at ea0c61c, before the merge). The
-run at e207d58, with the same netlists and every figure the same, took 59
-minutes (rows 3,263 s, dc decks 1,133 to 1,416 s): the wall time of the same
-work moves by a fifth between runs on this machine, so the CPU of a change is
-read from runs side by side, as below. The plan gives it 5
-CPU-minutes, and the characterisation and the model add about half a minute
-to each dc run.
+Each ngspice run is one thread; signoff runs up to eight at once on 8 cores.
+The dc bench prints ngspice's own account of its transistor deck
+(`transistor_cpu_s`, the analysis CPU-seconds from `rusage`, with the accepted
+and rejected time points and the Newton iterations); it is a measurement of
+the machine and gets no row. The three figures against the plan, from the
+clean-clone run at dbd2d10, which shared the machine's eight cores with the two
+transistor tone runs of `make spectrum`:
 
-Where the time goes, from `rusage all` on the dc deck at tt (264 cycles, Gear
-at the default tolerances), run twice side by side under the same load on the
-extraction with a transistor for every finger and on the merged one: 50,962
-and 50,973 accepted time points, 18,833 and 18,814 rejected, 333,317 and
-333,623 Newton iterations (4.8 a point), and 1,275 against 1,018 CPU-seconds.
-Of the analysis time 78% went to loading the devices and about 10% to factoring
-the matrix (3,061 and 2,631 equations: the kit's MOSFET models carry a
-body-resistor network, so each device brings internal nodes). Of the 193
-accepted points a cycle, 153 fall in the 10 ns after the two clock edges,
-where the clock generator's phases, the DAC and the comparator switch one
-after another, and 16 sit at the 20 ns step limit. Merging the extracted
-fingers (563 MOSFETs down to 477) took a fifth of the CPU. Of what is left the
-clock generator is 192 devices and OTA1 104. Gear takes about half again the
-time points of the trapezoidal rule, which at the default charge tolerance let
-the comparator resolve against y2; a larger Newton limit (itl4 = 30) left the
-rejected points of a 24 us run unchanged, so they come from the error control.
+| Figure | Plan | dbd2d10 | Status |
+|---|---|---|---|
+| 256-cycle dc transistor deck (264 simulated cycles) | at most 300 CPU-s | 699 to 908 CPU-s over the 15 runs | missed |
+| whole `.ci/run` on 8 cores | at most 30 min | 44 min | missed |
+| summed CPU of `.ci/run` (user and system of `time .ci/run`) | at most 170 CPU-min | 255 CPU-min | missed |
+
+On two cores the same work would take over two hours, past the 120-minute
+limit of a change. The three stay listed as `cpu_time` in `signoff/pending`.
+
+Where the time goes, from `rusage all` on the dc deck at tt and 0.05 FS, run
+side by side under the same load on the clock generator of 192 transistors
+(efe71e0) and on the one of 95 (2a13414): 1,105 against 601 CPU-seconds,
+50,996 against 39,436 accepted time points, 18,622 against 13,614 rejected,
+332,595 against 230,159 Newton iterations, and no decision against y2 in
+either. Device evaluation is about three quarters of the analysis time; the
+deck holds 380 MOSFETs, of which OTA1 (extracted) has 104, OTA2 73, the clock
+generator 95, the bias 31, the comparator 31, sc2 26 and sc1 20.
+
+The time points come from the clock generator. Halving the circuit to the
+clock generator alone, with q and qb held, leaves 4,435 accepted and 1,570
+rejected points in 12 us (26% rejected), the same share as the whole deck;
+about 125 of the 150 accepted points a cycle fall in the 10 ns after the two
+clock edges, in three bunches: the falling phase, its delayed phase 3 ns
+later, and the rising phase after the non-overlap gap. No node stands out:
+making the non-overlap gates' pull-down stacks fast (l = 0.18 instead of 2 um)
+took 6% of the accepted and 14% of the rejected points away and broke strict
+non-overlap, and a 100 ns step limit in place of 20 ns took 6% of the points
+away; neither was kept. Gear takes about half again the time points of the
+trapezoidal rule, which at the default charge tolerance let the comparator
+resolve against y2, and `.options bypass=1` changed decisions in an earlier
+run, so the deck keeps both as they are.
 
 The tone run of `make spectrum` is 4,104 cycles of the same circuit, about
-4.4 CPU-hours at 3.9 CPU-seconds a cycle: as long as a working session here
-once CI shares the cores.
-
-The whole `.ci/run` is thus 50 to 59 minutes against its 30-minute aim: a miss,
-listed as `cpu_time` in `signoff/pending` until the cost is won back.
+2.6 CPU-hours at 2.3 CPU-seconds a cycle.
 
 ## Blocks
 

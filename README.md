@@ -105,7 +105,8 @@ transistors (192 before) and OTA1's larger CMFB refresh capacitors moved the
 wake-up rows (wakeup_mismatch from 1.94 to 1.44 us), the clock rows and the
 model figures, whose characterised wake-up time is now 0.7 us at tt instead of
 1.2 us: sndr at tt 81.37 dB against 81.7 dB, at ff_hot 82.38 dB against
-81.56 dB. `doc/crossed.rst` has the crossed corners (see Crossed corners).
+81.56 dB. `doc/crossed.rst` has the crossed corners from `make crossed` at a75c7f7 (the
+circuit of dbd2d10): every row met at the eight crossings.
 
 ### CPU time
 
@@ -280,9 +281,16 @@ noise, time constant and slew, the comparator alone, and a short wake-up of the
 bias and both integrators), writes the parameters as `defparam` lines, runs
 65,536 counted cycles of a -6 dBFS tone at 2.411 kHz in Icarus
 (`model/tone_tb.sv`) and prints the SNDR from `measure/spectrum.py`
-(Blackman-Harris window, DC bins left out, band edge 7.8125 kHz). The `dc`
+(Blackman-Harris window, DC bins left out, band edge 7.8125 kHz), with HD2 and
+HD3 beside it. The `dc`
 bench runs the transistor deck, characterises the blocks the same way and runs
-the model on the same input and window, and prints `model_gap_pct`.
+the model on the same input and window, and prints `model_gap_pct`. The
+`tone_model` bench of `make spectrum` runs the model with its noise off over 50
+records of the transistor tone's length (4,096 cycles, the tone at bin 5) that
+differ only in the tone's start, k/50 of a clock period, and prints the median
+SNDR with its 5% and 95% points, and the floors of HD2 and HD3: the level that
+95% of the records stay under in each harmonic's bins, below which one record
+of this length cannot read a harmonic.
 
 ## Decimator
 
@@ -325,7 +333,7 @@ their reasons, in `signoff/pending`.
 | `make layout` | the GDS and the merged extracted netlists in `build/extracted/` |
 | `make check` | the unit tests, the layout, then `signoff run` on each configuration in `signoff/` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed.rst` |
-| `make spectrum` | 4,096 cycles of a -6 dBFS tone on transistors at tt beside the model, outside CI (hours) |
+| `make spectrum` | 4,096 cycles of a -6 dBFS tone on transistors at tt and ff_hot beside the model's spread over 50 records, outside CI (hours) |
 | `make plots` | the layout pictures and the datasheet's curves in `doc/` |
 | `make characteristics` | `doc/characteristics.rst` from the last `make check` |
 | `signoff sim signoff/biesd2.toml BENCH --corner tt` | one bench at one corner |

@@ -184,8 +184,8 @@ to 32 fingers suffice. A merged device carries `m=N mult=N`, as the kit's
 xschem symbols write it: m multiplies the device, and the kit divides its
 mismatch by mult, so one draw stands for N fingers. The fingers share their
 nets, so the merge changes no circuit; it takes a fifth of the CPU of a dc run
-(see the CPU section). The schematics of the drawn cells carry no wire-load
-estimates.
+(1,018 against 1,275 CPU-seconds for the dc deck at tt, side by side at
+2ec176c). The schematics of the drawn cells carry no wire-load estimates.
 
 | Cell | Size | Drawn as |
 |---|---|---|

@@ -124,8 +124,16 @@ transistor tone runs of `make spectrum`:
 | whole `.ci/run` on 8 cores | at most 30 min | 44 min | missed |
 | summed CPU of `.ci/run` (user and system of `time .ci/run`) | at most 170 CPU-min | 255 CPU-min | missed |
 
-On two cores the same work would take over two hours, past the 120-minute
-limit of a change. The three stay listed as `cpu_time` in `signoff/pending`.
+The CPU-seconds of this machine depend on its load. The ff_hot deck at
+0.55 FS took 711 CPU-seconds inside that run (ten simulations on eight cores)
+and 321 CPU-seconds when run again alone beside the two tone runs, with the
+same 39,831 accepted time points and the same bitstream. The deck's own
+figure therefore sits near the plan's 300 CPU-seconds on a quiet machine and at
+more than twice that in a full CI run. At 255 CPU-minutes the summed CPU would
+take over two hours on two cores, past the 120-minute limit of a change; on
+two cores the load is lighter, so the figure there would be lower, but no run
+on two cores was made. The three figures stay listed as `cpu_time` in
+`signoff/pending`.
 
 Where the time goes, from `rusage all` on the dc deck at tt and 0.05 FS, run
 side by side under the same load on the clock generator of 192 transistors
@@ -147,8 +155,11 @@ took 6% of the accepted and 14% of the rejected points away and broke strict
 non-overlap, and a 100 ns step limit in place of 20 ns took 6% of the points
 away; neither was kept. Gear takes about half again the time points of the
 trapezoidal rule, which at the default charge tolerance let the comparator
-resolve against y2, and `.options bypass=1` changed decisions in an earlier
-run, so the deck keeps both as they are.
+resolve against y2, so the deck keeps Gear. `.options bypass=1` took about a
+third of the CPU but changed the bitstream in five of the six decks of the ff
+corners of the run at dbd2d10 (first difference at decisions 16 to 93, and
+135 ones against 134 in one; no decision against y2 in any), so the deck runs
+without it.
 
 The tone run of `make spectrum` is 4,104 cycles of the same circuit, about
 2.6 CPU-hours at 2.3 CPU-seconds a cycle.

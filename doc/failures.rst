@@ -281,3 +281,17 @@ Each failure met while designing biesd2, with its cause and the fix.
      - The ``cmfbrst`` stage is set by ``en`` and the rising clock, so the
        CMFB preset ends about 7 ns before phase 1 begins; 0.94 us at every
        corner without mismatch.
+   * - ``.options bypass=1`` in the dc deck changed the bitstream
+     - ngspice skips a device whose terminal voltages have not moved within
+       its tolerance, and the small differences that follow part the
+       bitstreams: five of the six ff-corner decks of the run at dbd2d10
+       differed from decision 16 to 93 on, one by a count of ones.
+     - The deck runs without bypass, although it took about a third of the
+       CPU.
+   * - The dc deck's CPU-seconds in the CI run at dbd2d10 were more than
+       twice those of the same deck run alone
+     - CPU-seconds on this machine grow with its load: the ff_hot deck at
+       0.55 FS took 711 CPU-seconds among ten simulations on eight cores and
+       321 beside two, with the same time points and bits.
+     - The CPU of a change is read from decks run side by side under the same
+       load, and the README gives the CI figures with their load.

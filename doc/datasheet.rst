@@ -231,6 +231,47 @@ Output spectrum of the model at tt, 65,536 counted cycles of a -6 dBFS tone at
 Largest step of the first integrator, extracted, at ss_cold, from ``make
 plots`` at fd529db (140.0 ns to 0.1%).
 
+Transistor tone
+---------------
+
+``make spectrum`` runs a -6 dBFS sine at 2441.4 Hz, bin 5 of 4,096 counted
+cycles, through the whole modulator on transistors at tt and at ff_hot, with
+ota1 and sc1 from their extracted layouts and the other blocks from their
+schematics. ngspice's devices are silent in transient, so the figure carries
+no device noise. A record of this length holds only seven noise bins, and two
+bitstreams from nearly the same start part within a few cycles, so one record
+against one record measures chance. The transistor figure is therefore set
+beside the model's spread at the same corner: the model with its noise off,
+characterised at that corner, over 50 records of the same length that differ
+only in the tone's start (k/50 of a clock period). A harmonic is given where it
+stands above the floor that 95% of those records stay under in its bins, and
+as below the floor otherwise, because one record cannot read it there.
+
+Both runs are ``make spectrum`` at 2a13414 (the circuit of the CI run at
+dbd2d10), the tone decks and the model records side by side:
+
+===================================== ================ ================
+                                      tt               ff_hot
+===================================== ================ ================
+transistor SNDR, no device noise (dB) 82.0             83.6
+decisions against y2 (|y2| > 10 mV)   0 of 4096        0 of 4096
+transistor HD2 (dBc)                  below the floor  below the floor
+transistor HD3 (dBc)                  below the floor  below the floor
+model SNDR, median of 50 (dB)         84.1             85.5
+model SNDR, 5 to 95% (dB)             79.9 to 88.1     81.2 to 91.1
+HD2 / HD3 floor (dBc)                 -85.8 / -80.3    -87.1 / -81.8
+transistor run (CPU-s)                9,395            10,117
+===================================== ================ ================
+
+At both corners the transistor SNDR lies inside the model's 5 to 95% range,
+every decision went with the sign of y2, and neither harmonic stands above
+what the record can resolve (tt: HD2 -89.7 dBc and HD3 -82.5 dBc as read,
+against floors of -85.8 and -80.3 dBc; ff_hot: -95.3 and -83.7 dBc against
+-87.1 and -81.8 dBc).
+
+.. image:: spectrum_transistors_tt.png
+.. image:: spectrum_transistors_ff_hot.png
+
 Pending
 -------
 

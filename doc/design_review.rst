@@ -230,6 +230,25 @@ exercises the case. Where that bench is not yet met, the item stands in
        (-0.45 and 0.05 FS, and a -6 dBFS tone over 314 cycles) gave no
        decision against y2 with Gear; the trapezoidal rule at 1e-15 C gave 5
        in each.
+   * - 21
+     - One 4,096-cycle transistor tone against one model record measures
+       chance: with the tone at bin 5 only seven bins set the noise, and the
+       two bitstreams part within a few cycles. An ideal loop from start
+       states under 1 uV apart spreads from 82.2 to 84.6 dB (5 to 95%), and
+       one record cannot resolve HD2 below about -98 dBc or HD3 below about
+       -90 dBc.
+     - wrong figure, and a model tuned to chance
+     - The transistor figure is set beside the model's median and 5 to 95%
+       range over 50 noise-off records of the same length that differ in the
+       tone's start; a harmonic under the floor that 95% of those records stay
+       under is reported as below it. Records that differ in the tone's start
+       spread wider than start states 1 uV apart (the ideal loop over 200
+       such records: 80.5 to 90.6 dB), and the floors read -86 to -87 dBc for
+       HD2 and -80 to -82 dBc for HD3.
+     - ``make spectrum`` at 2a13414: 82.0 dB on transistors at tt against the
+       model's 84.1 dB median (79.9 to 88.1 dB), 83.6 dB at ff_hot against
+       85.5 dB (81.2 to 91.1 dB), no decision against y2, HD2 and HD3 below
+       their floors at both corners; tests of ``measure/spectrum.py``.
    * - 22
      - The chopped mode's whole-circuit rows at every corner, a fault rerun
        on a whole-circuit row and wake-up in both modes would add about 90

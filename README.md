@@ -161,8 +161,17 @@ corners of the run at dbd2d10 (first difference at decisions 16 to 93, and
 135 ones against 134 in one; no decision against y2 in any), so the deck runs
 without it.
 
-The tone run of `make spectrum` is 4,104 cycles of the same circuit, about
-2.6 CPU-hours at 2.3 CPU-seconds a cycle.
+The tone runs of `make spectrum` are 4,104 cycles each of the same circuit:
+at 2a13414 they took 9,395 CPU-seconds at tt and 10,117 at ff_hot (616,505 and
+623,559 accepted time points), side by side with the CI run and the other
+work of that session.
+
+The transistor tone, from those runs, against the model's spread over 50
+noise-off records of the same length at the same corner: 82.0 dB at tt
+(model median 84.1 dB, 79.9 to 88.1 dB between 5 and 95%) and 83.6 dB at
+ff_hot (85.5 dB, 81.2 to 91.1 dB), every decision with the sign of y2, and HD2
+and HD3 below what one record can resolve at both corners. The datasheet's
+Transistor tone section gives the table.
 
 ## Blocks
 

@@ -6,7 +6,7 @@ CROSSED_BENCHES := startup loop1 loop2 cmfb settling comparator clocks noise
 
 LAYOUT_CELLS := ota1 sc1
 
-.PHONY: all deps test layout gds plots check clean crossed spectrum characteristics
+.PHONY: all deps test layout gds plots check clean crossed spectrum characteristics offsets
 
 all: deps layout
 	signoff sim signoff/biesd2.toml dc --corner tt
@@ -80,3 +80,11 @@ spectrum: deps layout
 characteristics:
 	@test -s build/signoff/biesd2/spec/values.csv || { echo "run make check first" >&2; exit 1; }
 	tclsh doc/characteristics.tcl build/signoff/biesd2/spec/values.csv $$(git rev-parse --short HEAD) > doc/characteristics.rst
+
+# OTA1's offset in both modes over the ten mismatch samples at tt, from the whole circuit at 0 of
+# full scale (about 20 transistor runs of 10 to 15 CPU-minutes each); the table lands in
+# doc/offsets.rst, failures too
+offsets: deps layout
+	mkdir -p build
+	-signoff sim offsets/offsets.toml offset --corner tt --samples 10 -j 4 --out build/offsets > build/offsets.log 2>&1
+	tclsh offsets/table.tcl build/offsets/spec/values.csv $$(git rev-parse --short HEAD) 10 > doc/offsets.rst

@@ -47,7 +47,80 @@ xn y sel a vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xp y selb a vddd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ follows a within 0.2 ns into 60 fF
 .ends clockgen_select
 
-.subckt clockgen vddd vss clk pd q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb cmfbrst cmfbrstb latchrst clkc
+* swap toggles in the gap after every phase 2 while chop and enable are high. The master follows d
+* while ph2d is high, and the slave copies it while ph2 and ph2d are both low. The slave closes as
+* ph2 rises, before ph2d opens the master, so a new state cannot reach t in the same phase 2. At
+* ph2d's fall the two overlap for ph2db's lag, far shorter than the loop through tb and d.
+* chop low forces swap low and swapb high in the gates themselves, so that a DC solution with
+* the clock held cannot leave OTA1's choppers half on, whatever state the latches rest in.
+.subckt clockgen_chop chop enable ph2 ph2b ph2d ph2db swap swapb replica vddd vss
+
+* next state, high while chop or enable is low
+xdn1 d tb n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, overpowers the keeper through the pass gate
+xdn2 n1 enable n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+xdn3 n2 chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+xdp1 d tb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+xdp2 d enable vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+xdp3 d chop vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+
+* master, set while enable is low
+xmn d ph2d m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+xmp d ph2db m vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
+xmbn mb m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives t through the slave's pass gates
+xmbp mb m vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives t through the slave's pass gates
+xmkn m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xmkp m mb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xclr m enable vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ overpowers the keeper
+
+* slave, open whenever the phases rest, so the clear acts on the master and t follows it
+xsn2 mb ph2b x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as wide as xsn, in series
+xsp2 mb ph2 x vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as wide as xsp, in series
+xsn x ph2db t vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets the edge at t, which both drivers follow
+xsp x ph2d t vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the edge at t, which both drivers follow
+xtn1 tb t n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum for the stack
+xtn2 n3 chop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum for the stack
+xtp1 tb t vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rises as fast as it falls, for the matched paths below
+xtp2 tb chop vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum width
+xskn t tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xskp t tb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+
+* drivers for about 100 fF each. Both are two stages from tb, the pass gate in swap's path
+* standing in for the inverter in swapb's, so that the outputs cross together.
+xpassn tb vddd tbd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the delay of xtbb
+xpassp tb vss tbd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the delay of xtbb
+xtbb tb tbb vddd vss clockgen_inv wn=0.84 wp=2
+xswap tbd swap vddd vss clockgen_inv wn=2 wp=5 $ wider nmos for the slower edge behind the pass gate
+xswapb tbb swapb vddd vss clockgen_inv wn=1.7 wp=5
+
+* Phase 1 waits for this copy of the path from ph2db to swap, which carries ph2db as data, so that
+* every toggle reaches the rails before phase 1 kicks the summing nodes. It runs with chop low as
+* well, which keeps one timing in both modes.
+xrsn2 ph2db vddd rx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copies xsn2
+xrsp2 ph2db vss rx vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xsp2
+xrsn rx vddd rt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copies xsn
+xrsp rx vss rt vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xsp
+xrtn1 rtb rt rn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copies xtn1
+xrtn2 rn3 vddd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copies xtn2
+xrtp1 rtb rt vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xtp1
+xrpassn rtb vddd rtbd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copies xpassn
+xrpassp rtb vss rtbd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xpassp
+xrswap rtbd replica vddd vss clockgen_inv wn=2 wp=5 $ copies xswap
+xrload replica vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, the load on swap
+
+cw1 d vss 0.5f
+cw2 m vss 0.5f
+cw3 mb vss 0.5f
+cw4 t vss 1f
+cw5 tb vss 0.5f
+cw6 tbd vss 0.3f
+cw7 x vss 0.3f
+cw8 rx vss 0.3f
+cw9 rt vss 1f
+cw10 rtb vss 0.5f
+cw11 rtbd vss 0.3f
+.ends clockgen_chop
+
+.subckt clockgen vddd vss clk pd q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb cmfbrst cmfbrstb latchrst clkc chop swap swapb
 
 xckb clk ckb vddd vss clockgen_inv wn=0.64 wp=1.5
 
@@ -67,8 +140,8 @@ xlatch rst ph2b pd latch_done latchrst vddd vss clockgen_stage
 * phases, only one of whose gates conducts at a time
 xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak stack sets the gap, en at the bottom sees no swing
 
-* phase 1
-xgate1 clk en ph2db foot ph1off vddd vss clockgen_gate
+* phase 1, held until the swap replica has switched
+xgate1 clk en swapreplica foot ph1off vddd vss clockgen_gate
 xph1 ph1off ph1 vddd vss clockgen_inv wn=1.5 wp=4
 xph1b ph1 ph1b vddd vss clockgen_inv wn=1.5 wp=4
 xclkc ph1off clkc vddd vss clockgen_inv wn=0.6 wp=1.5
@@ -93,6 +166,10 @@ xdacpoff dacp qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 p
 xdacnoff dacn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds only
 xdacpboff dacpb q vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds only
 xdacnboff dacnb qb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds only
+
+* chop phase, enabled from the phase 2 in which latchrst falls, so that the first toggle comes a
+* whole phase after the enable and never races the master's closing edge
+xchop chop latch_done ph2 ph2b ph2d ph2db swap swapb swapreplica vddd vss clockgen_chop
 
 cw1 ckb vss 2f
 cw2 en vss 2f

@@ -1,25 +1,45 @@
-.subckt ota1 vdda vss inp inn outp outn cmc ib pd rst rstb ph1 ph1b ph2 ph2b vrefp vrefn
+.subckt ota1 vdda vss inp inn outp outn cmc ib pd rst rstb ph1 ph1b ph2 ph2b vrefp vrefn swap swapb
 
 * power-down inverter
 xpd1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd2 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input pair
-xin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22  $ gm/id 15 at 20 uA, so every other device's noise counts for less
-xin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22  $ body on the tail keeps the source below 1.35 V at ss_cold
+xin1 foldn gatep tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22  $ gm/id 15 at 20 uA, so every other device's noise counts for less
+xin2 foldp gaten tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22  $ body on the tail keeps the source below 1.35 V at ss_cold
 xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.8 pd=122 ps=153  $ 40 uA, four ib units
+
+* input chopper, straight while swap is low
+* the summing nodes sit near vrefn, where an nmos alone conducts; each node has one switch on
+* swap and one on swapb, so their edges' feedthrough cancels
+xsgp gatep swapb inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 310 Ohm at tt, 360 Ohm at ss_cold; 0.1% of the in-band noise
+xsgn gaten swapb inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsxp gaten swap inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsxn gatep swap inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output chopper, outside the cmfb sense and the load capacitors so that a toggle swings only
+* the cascode drains. lvt like the sense switches: a regular gate of this size has a dead band of
+* 600 kOhm near 0.9 V at ss_cold, which took the phase margin to 55 deg off the common mode.
+xogpn outp swapb innerp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ in series with the output, inside the loop: a zero far above the unity-gain frequency
+xogpp outp swap innerp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xognn outn swapb innern vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xognp outn swap innern vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoxpn outn swap innerp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoxpp outn swapb innerp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoxnn outp swap innern vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoxnp outp swapb innern vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * folding sinks and cascodes
 xsinkp foldp vbn degp vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ 40 uA; l=2 only, the gate area on vbn sets the wake-up
 xdegp degp vss vss sky130_fd_pr__res_high_po w=0.69 l=2  $ 1.47 kOhm, 60 mV: gm R near 1 quarters the sink's flicker
-xncasp outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7  $ 20 uA, l=1.5 for gain
-xpcasp outp vcp srcp vdda sky130_fd_pr__pfet_01v8 w=45 l=1 nf=6 ad=6.52 as=8.7 pd=46.7 ps=62.3  $ 20 uA, vdsat 0.12 V
+xncasp innerp vcn foldp vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7  $ 20 uA, l=1.5 for gain
+xpcasp innerp vcp srcp vdda sky130_fd_pr__pfet_01v8 w=45 l=1 nf=6 ad=6.52 as=8.7 pd=46.7 ps=62.3  $ 20 uA, vdsat 0.12 V
 xtopp srcp ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ fixed 10 uA of the 20 uA source
 xcmp srcp cmc vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ cmfb-controlled 10 uA
 xsinkn foldn vbn degn vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xdegn degn vss vss sky130_fd_pr__res_high_po w=0.69 l=2
-xncasn outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7  $ 20 uA, l=1.5 for gain
-xpcasn outn vcp srcn vdda sky130_fd_pr__pfet_01v8 w=45 l=1 nf=6 ad=6.52 as=8.7 pd=46.7 ps=62.3  $ 20 uA, vdsat 0.12 V
+xncasn innern vcn foldn vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7  $ 20 uA, l=1.5 for gain
+xpcasn innern vcp srcn vdda sky130_fd_pr__pfet_01v8 w=45 l=1 nf=6 ad=6.52 as=8.7 pd=46.7 ps=62.3  $ 20 uA, vdsat 0.12 V
 xtopn srcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ fixed 10 uA of the 20 uA source
 xcmn srcn cmc vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2  $ cmfb-controlled 10 uA
 

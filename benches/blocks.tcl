@@ -198,6 +198,69 @@ proc characterise {dir} {
     return $params
 }
 
+# OTA1's offset unchopped and chopped, from benches/chop.sp with the run's models and cells. The
+# corners have no mismatch, so a current into one folding node, inside the chopper, gives the
+# offset that the chopper must remove.
+proc characterise_chop {dir {inject 1e-6}} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    set netlist [read $handle]
+    close $handle
+    foreach cell {bias sc1 ota1 sc2 ota2 clockgen} {
+        if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s" $netlist]} {
+            error "$::env(SIGNOFF_NETLIST) holds no $cell, which the chop deck needs"
+        }
+    }
+    set dir [file normalize $dir]
+    file mkdir $dir
+    blocks::spiceinit $dir
+
+    # benches/chop.sp with the models and cells in place of its includes and the injection set
+    set handle [open [file join $blocks::root benches chop.sp]]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set path [file join $dir chop.sp]
+    set deck [open $path w]
+    puts $deck [lindex $lines 0]
+    puts $deck ".include $::env(SIGNOFF_HEADER)"
+    puts $deck ".include $::env(SIGNOFF_NETLIST)"
+    set placed 0
+    foreach line [lrange $lines 1 end] {
+        if {[string match {.include*} $line]} {
+            continue
+        }
+        if {[regsub {^(\.param chop=0) inject=\S+$} $line "\\1 inject=$inject" line]} {
+            incr placed
+        }
+        puts $deck $line
+    }
+    close $deck
+    if {$placed != 1} {
+        error "benches/chop.sp has no line '.param chop=0 inject=...' to set the injection in"
+    }
+
+    set unchopped [file join $dir unchopped.dat]
+    set chopped [file join $dir chopped.dat]
+    file delete $unchopped $chopped
+    blocks::step chop {
+        blocks::simulate $dir $path
+    }
+    # the deck's window: 4 cycles after rst falls, then 16 cycles of drift
+    set measured [blocks::step chop_measure {
+        blocks::measure measure.chop drift $unchopped $chopped --skip 4 --cycles 16
+    }]
+    set plain [expr {[blocks::value $measured offset_unchopped_uv measure.chop] * 1e-6}]
+    set residual [expr {[blocks::value $measured offset_chopped_uv measure.chop] * 1e-6}]
+    if {$plain == 0} {
+        error "measure.chop found no unchopped offset"
+    }
+    return [dict create CHOP_SUPPRESSION [expr {abs($residual / $plain)}] CHOP_RESIDUAL $residual]
+}
+
 # Icarus takes defparam only inside a module, so the lines stand in one of their own, which
 # elaborates as a second root beside the testbench
 proc write_defparams {params path} {

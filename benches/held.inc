@@ -24,7 +24,7 @@ vpd pd 0 0
 * until a bench drives one of them
 xbias vdda 0 pd ib1 ib2 bias
 xsc1 vdda 0 vinp vinn vrefp vrefn s1p s1n y1p y1n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb sc1
-xota1 vdda 0 s1n s1p o1p o1n cmc1 ib1 pd cmfbrst cmfbrstb ph1 ph1b ph2 ph2b vrefp vrefn ota1
+xota1 vdda 0 s1n s1p o1p o1n cmc1 ib1 pd cmfbrst cmfbrstb ph1 ph1b ph2 ph2b vrefp vrefn swap swapb ota1
 vpr1p o1p y1p dc 0 ac 0
 vpr1n o1n y1n dc 0 ac 0
 ipr1p 0 o1p dc 0 ac 0
@@ -36,7 +36,7 @@ vpr2n o2n y2n dc 0 ac 0
 ipr2p 0 o2p dc 0 ac 0
 ipr2n 0 o2n dc 0 ac 0
 xcmp vddd 0 clkc y2p y2n latchrst q qb comparator
-xclk vddd 0 clk pd q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb cmfbrst cmfbrstb latchrst clkc clockgen
+xclk vddd 0 clk pd q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb cmfbrst cmfbrstb latchrst clkc 0 swap swapb clockgen
 
 * The reset sequence is taken as run to its end. With the clock held, a DC solution can rest
 * in any state of the clock generator's flip-flops, metastable ones included, so each flip-flop
@@ -74,3 +74,8 @@ rs2p s2p sum2 100meg noisy=0
 rs2n s2n sum2 100meg noisy=0
 bcm2 cmdc2 0 v=v(xota2.vb)+(v(y2p)+v(y2n)-v(vrefp)-v(vrefn))/2
 rcm2 cmc2 cmdc2 100meg noisy=0
+
+* Newton's starting point for the output and CMFB nodes. With OTA1's chopper switches in the
+* path, gmin and source stepping both failed at ss_cold with phase 1 held, and the transient
+* operating point that followed stopped with cmc1 at 0.13 V and the outputs near vdd.
+.nodeset v(cmc1)=0.43 v(cmc2)=0.43 v(y1p)=0.8 v(y1n)=0.8 v(y2p)=0.8 v(y2n)=0.8

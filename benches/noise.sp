@@ -10,6 +10,12 @@ biesd2 in-band noise referred to the input, an estimate from .noise
 * to the input through the first integrator's gain: its in-band spectrum weighted by
 * (2 pi f/fs)^2/a1^2, and the pi^2/(3 a1^2 osr^3) weighting for what folds.
 
+* The chopped mode's in-band noise, inband_chopped_uv, is an estimate from .noise as well, put
+* together by measure.noise from totals.txt, inband1.txt and fs2.txt. Chopping at fs/2 takes
+* OTA1's in-band 1/f noise out of the band and brings in OTA1's 1/f noise from the band of the
+* same width below fs/2, so that band is run too. The chopper switches conduct, straight, in
+* the held phase, and both totals already count their thermal noise.
+
 .control
 * plots noise1 to noise8: the spectrum, then the totals, of each run in turn
 noise v(s1p,s1n) vin dec 20 30 7.8125k 1
@@ -56,5 +62,10 @@ echo "direct1_uv = $&direct1_uv"
 echo "sampled1_uv = $&sampled1_uv"
 echo "wide1_uv = $&wide1_uv"
 echo "wide2_uv = $&wide2_uv"
+print stage1 stage2 direct1_uv > totals.txt
+
+* band below fs/2 that chopping folds into the signal band
+noise v(s1p,s1n) vin lin 11 992.1875k 1meg 1
+print all > fs2.txt
 .endc
 .end

@@ -17,7 +17,7 @@ vmeas2 ib2 ib2b 0
 * OTAs held as in reset (rst high, rstb low, every phase low), inputs on vrefn through 1 kOhm
 rinp1 vrefn inp1 1k
 rinn1 vrefn inn1 1k
-xota1 vdda 0 inp1 inn1 outp1 outn1 cmc1 ib1 pd vddd 0 0 vddd 0 vddd vrefp vrefn ota1
+xota1 vdda 0 inp1 inn1 outp1 outn1 cmc1 ib1 pd vddd 0 0 vddd 0 vddd vrefp vrefn 0 vddd ota1
 cl1p outp1 0 0.75p
 cl1n outn1 0 0.75p
 rinp2 vrefn inp2 1k

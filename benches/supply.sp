@@ -1,4 +1,5 @@
 biesd2 supply current: 20 cycles active, then clock stopped and pd high
+.param chop=0
 .include $ROOT/analog/modulator.spice
 
 * supplies and references
@@ -21,7 +22,11 @@ rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} 1.1u {vdd} 1.102u 0 12.2u 0 12.202u {vdd})
 rpd pds pd 50
 
-xmod vdda vddd 0 clk pd vinp vinn vrefp vrefn dout doutb modulator
+* chopper off unless a row sets chop
+vchop chops 0 {chop * vdd}
+rchop chops chop 50
+
+xmod vdda vddd 0 clk pd chop vinp vinn vrefp vrefn dout doutb modulator
 cdout dout 0 20f
 cdoutb doutb 0 20f
 

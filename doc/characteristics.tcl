@@ -25,6 +25,8 @@ set sources {
     supply     {extracted ota1 and sc1}
     wakeup     {extracted ota1 and sc1}
     settling   {extracted ota1 and sc1}
+    chop       {extracted ota1 and sc1}
+    chopsettle {extracted ota1 and sc1}
     startup    {extracted ota1}
     loop1      {extracted ota1 and sc1}
     loop2      {extracted ota1 and sc1}

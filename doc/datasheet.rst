@@ -47,6 +47,7 @@ vddd      supply    clock generator and comparator
 vss       supply    ground
 clk       input     2 MHz clock, 50% duty; phase 1 while high
 pd        input     power-down, active high
+chop      input     chopped first integrator while high; change it only in power-down
 vinp vinn input     differential input, common mode 0.8 V
 vrefp     input     1.25 V reference
 vrefn     input     0.35 V reference
@@ -208,8 +209,10 @@ once. The other blocks are schematics.
 ========= ================ ===================================================================
 Cell      Size             Drawn as
 ========= ================ ===================================================================
-ota1      146.4 x 127.7 um input pair in two ABBA rows with dummies at both ends; matched pairs
-                           mirrored about one axis; guard rings on every row
+ota1      154.5 x 146.9 um input pair in two ABBA rows with dummies at both ends; matched pairs
+                           mirrored about one axis; guard rings on every row; the input
+                           chopper in its own ring on the axis, the output gates mirrored
+                           beside the cascodes
 sc1       178.2 x 78.1 um  Cs1 and Ci1 from 0.5 pF MIM units in one common-centroid array with
                            a ring of dummies; top plates to the summing nodes, bottom plates
                            toward the switches

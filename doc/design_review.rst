@@ -9,8 +9,16 @@ reading. Findings 16 to 20 came from a reading of the first landed netlists and
 benches, checked with short runs of the reviewer's own decks at one corner each.
 Findings 21 to 25 came from a reading of the work planned beyond the
 specification, checked by runs of an ideal loop through ``measure/spectrum.py``;
-finding 26 from a reading of the generated tables. Findings 22 to 25 concern
-the chopped first integrator, which is not built yet. The fix column
+finding 26 from a reading of the generated tables. Findings 22 to 25 shaped
+the chopped first integrator. Findings 27 to 31 came from one reviewer with no
+part in the chopper, who read its netlists, the clock generator and OTA1's
+layout script before the layout was redrawn, and checked each case with short
+runs of copies of the project's decks at tt and ss_cold. The same reading
+gave six rules for drawing the switches (equal coupling of swap and swapb to
+both gates, a common group on the axis, mirrored output gates with their own
+tracks); the layout meets five of them and places the two gates' switches
+mirrored rather than common-centroid, since a row of four in common centroid
+would pair swap with swapb across the axis. The fix column
 says what the design does now, and the last column names the bench or test that
 exercises the case. Where that bench is not yet met, the item stands in
 ``signoff/pending``.
@@ -254,36 +262,42 @@ exercises the case. Where that bench is not yet met, the item stands in
        on a whole-circuit row and wake-up in both modes would add about 90
        CPU-minutes to a run budgeted at 170.
      - blocks the work
-     - Open: the chopped first integrator is not built (``signoff/pending``).
-       Its function rows are to run at tt, ss_cold and ff_hot only, and its
-       fault at a short bench.
-     - None yet; the README's CPU section gives the summed CPU of today's run.
+     - The chopped function, decision and agreement rows run at tt, ss_cold
+       and ff_hot only, with that reason in each row; the planted fault
+       (``chop_no_toggle``) aims at the short suppression bench; wake-up in
+       chopped mode runs at every corner.
+     - The README's CPU section, with the summed CPU of the clean-clone CI
+       run @CIRUN@.
    * - 23
      - Every chopped-mode row passes with a chopper stuck: the corners carry
        no mismatch, so OTA1's offset is near zero.
      - verification gap
-     - Open: the chopped first integrator is not built. A short transistor
-       bench is to show at least 20 dB of offset suppression over ten
-       mismatch samples.
-     - None yet.
+     - The ``chop`` bench reads OTA1's offset from the first integrator's
+       drift in both modes of one mismatch sample, with a known offset
+       applied inside the chopper; the model's chopped 1/f part is scaled by
+       the ratio the same bench gives at each corner.
+     - ``chop_suppression_db`` over ten mismatch samples at tt; the fault
+       ``chop_no_toggle`` reads 0 dB there.
    * - 24
      - A chop phase derived from clk lands within a gate delay of ph2's fall;
        an error alternating with chop of 0.1% of y1 costs about 2 dB of SNDR
        while every DC row still passes.
      - verification gap
-     - Open: the chopped first integrator is not built. The chop phase is to
-       toggle after ph2d falls, with a clocks row on that order and y1's error
-       after a toggle held to 0.3%.
-     - None yet.
+     - The chop stage is a flip-flop on ph2d's fall, so each toggle follows
+       ph2d, and y1's error after a toggle is held to 0.3%.
+     - ``chop_order`` at every corner (clocks), ``chop_settling`` on the
+       extracted cells at every corner.
    * - 25
      - An 82 dB row in chopped mode has no budget at ff_hot, and chopper
        switches of about 1 kOhm in series with OTA1's gates add roughly 45% to
        its input-pair white noise.
      - wrong figure, an unmeetable row
-     - Open: the chopped first integrator is not built. The chopped mode is
-       to be held to the specification's 76 dB with 82 dB as its stretch, and
-       the switches sized from a chopped-mode noise budget.
-     - None yet.
+     - The chopped mode is held to the specification's 76 dB with 82 dB as
+       its stretch. The input switches are NMOS w = 4 um, 310 Ohm at tt and
+       360 Ohm at ss_cold; with the output gates they are about 3% of the
+       chopped in-band noise power.
+     - ``sndr_chopped`` and ``sndr_chopped_stretch`` at every corner (model);
+       ``noise.inband_chopped_uv``, an estimate from .noise.
    * - 26
      - The electrical-characteristics table marked every transistor row
        ``schematic``, settling and phase margin included, which run on the
@@ -298,3 +312,48 @@ exercises the case. Where that bench is not yet met, the item stands in
      - ``tests/test_characteristics.py`` checks the table against the decks
        and the configuration's cells; ``doc/characteristics.rst`` is
        regenerated from the clean-clone run.
+   * - 27
+     - swap toggled at the rise of phase 1, where the CMFB refresh capacitors
+       kick y1 and, through Ci1, the summing nodes (72 mV apart at ss_cold at
+       that instant); the input chopper then carried the input pair's gate
+       charge across with the same sign at both toggles. y1 held at 0.6 V lost
+       12 to 22% at a toggle, and seven of ten mismatch samples kept a chopped
+       residual of hundreds of uV.
+     - blocks the work
+     - The chop stage toggles on ph2d's fall, and phase 1's gate waits for a
+       replica of the swap path, so swap and swapb are at their rails before
+       any switch of phase 1 turns on.
+     - ``chop_lead`` at every corner (clocks); ``chop_settling`` and
+       ``chop_suppression_db``.
+   * - 28
+     - OTA1's output transmission gates of regular threshold had a dead band
+       at ss_cold, 623 kOhm at 0.9 V, which took the phase margin to 55 deg
+       with the outputs 0.1 V off their common mode.
+     - blocks the drawing
+     - lvt gates as in the CMFB sense switches (nfet_01v8_lvt w = 4 l = 0.25,
+       pfet_01v8_lvt w = 8 l = 0.35), at most 2.9 kOhm.
+     - ``phase_margin`` and ``phase_margin_hold`` on the extracted cells at
+       every corner. No bench runs the loop off its common mode.
+   * - 29
+     - A suppression ratio against a sample's own offset is meaningless for
+       a sample whose offset is small: the chopped residual (20 to 130 uV)
+       does not follow OTA1's offset.
+     - verification gap
+     - The bench applies 5 uA at a folding node (about 16 mV at OTA1's
+       input), twice the largest offset of the ten samples, beside each
+       sample's own; ``make offsets`` tabulates every sample's offset in both
+       modes without it.
+     - ``chop_suppression_db`` over ten samples at tt; ``doc/offsets.rst``.
+   * - 30
+     - ``chop_order`` checks the toggle only against ph2d, not against the
+       rise of phase 1.
+     - verification gap
+     - A second clocks row times the toggle's end against the first switch of
+       phase 1.
+     - ``chop_lead`` at every corner.
+   * - 31
+     - The input switches' comment claimed 5% of the input pair's thermal
+       noise; .noise gives 12.8% of xin1's, about 0.1% of the in-band noise.
+     - minor
+     - The comment gives the measured resistances and share.
+     - ``noise`` at every corner.

@@ -295,3 +295,20 @@ Each failure met while designing biesd2, with its cause and the fix.
        321 beside two, with the same time points and bits.
      - The CPU of a change is read from decks run side by side under the same
        load, and the README gives the CI figures with their load.
+   * - The chopped integrator lost 12 to 22% of a held 0.6 V at every toggle
+     - swap toggled at the rise of phase 1, where the CMFB refresh
+       capacitors kick y1 and, through Ci1, the summing nodes (72 mV apart at
+       ss_cold at that instant). The input chopper then carried the input
+       pair's gate charge across, with the same sign at both toggles of a
+       cycle pair, and left residual offsets of hundreds of uV.
+     - The chop stage is a flip-flop on ph2d's fall, and phase 1's gate waits
+       for a replica of the swap path, so swap and swapb reach their rails
+       before any phase-1 switch turns on (row ``chop_lead``).
+   * - OTA1's output transmission gates had a dead band near 0.9 V at
+       ss_cold
+     - Regular-threshold gates w = 4 and 8 um rose to 623 kOhm at 0.9 V at
+       1.62 V and -40 C, which took the phase margin to 55 deg with the
+       outputs 0.1 V off their common mode.
+     - lvt gates as in the CMFB sense switches (nfet_01v8_lvt w = 4 l = 0.25,
+       pfet_01v8_lvt w = 8 l = 0.35): at most 2.9 kOhm, and 86.7 deg at the
+       same offset.

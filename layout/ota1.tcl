@@ -16,8 +16,12 @@ if {[info commands sky130::sky130_fd_pr__nfet_01v8_draw] eq ""} {
 
 # device sizes and wiring
 # w is the total width; fingers is the count drawn, which LVS merges back into one device.
+# the generator staggers short gates' contacts to both ends when fingers > 1, which gate_bar
+# would short to the columns, so the short-channel switches are drawn as one finger.
 # side c is the centre group (left to right), l and r grow outwards from it and mirror each other.
 # even and odd name the nets on the even and odd diffusion columns, counted from the left.
+# the input chopper (row c0) keeps each gate net on one half, with the swap pair inside the swapb
+# pair: the mirror then maps each clock onto itself, so each couples alike to gatep and gaten.
 set devices {
     xtail  pfet_01v8       120    1     8  p1 c  ib    vdda  tail
     xib    pfet_01v8       30     1     2  p1 l  ib    vdda  ib
@@ -28,6 +32,11 @@ set devices {
     xcmn   pfet_01v8       30     1     2  p1 r  cmc   vdda  srcn
     xnp    pfet_01v8       15     1     1  p1 l  ib    vcn   vdda
     xqa    pfet_01v8       30     1     2  p1 r  vb    vdda  qy
+
+    xsgn   nfet_01v8       4      0.18  1  c0 c  swapb inn   gaten
+    xsxp   nfet_01v8       4      0.18  1  c0 c  swap  inp   gaten
+    xsxn   nfet_01v8       4      0.18  1  c0 c  swap  gatep inn
+    xsgp   nfet_01v8       4      0.18  1  c0 c  swapb gatep inp
 
     xrcmcp pfet_01v8       1      0.15  1  p2 c  ph1b  rcm   cmc
     xcmcbp pfet_01v8       1      0.15  1  p2 c  rstb  cmc   vb
@@ -40,8 +49,12 @@ set devices {
     xkvcp  pfet_01v8       0.42   0.5   1  p2 c  pdb   vcp   vdda
     xkib   pfet_01v8       0.42   0.5   1  p2 c  pdb   vdda  ib
     xpd1   pfet_01v8       0.42   1     1  p2 c  pd    pdb   vdda
-    xpcasp pfet_01v8       45     1     6  p2 l  vcp   srcp  outp
-    xpcasn pfet_01v8       45     1     6  p2 r  vcp   srcn  outn
+    xpcasp pfet_01v8       45     1     6  p2 l  vcp   srcp  innerp
+    xpcasn pfet_01v8       45     1     6  p2 r  vcp   srcn  innern
+    xogpp  pfet_01v8_lvt   8      0.35  1  p2 l  swap  outp  innerp
+    xognp  pfet_01v8_lvt   8      0.35  1  p2 r  swap  innern outn
+    xoxpp  pfet_01v8_lvt   8      0.35  1  p2 l  swapb outn  innerp
+    xoxnp  pfet_01v8_lvt   8      0.35  1  p2 r  swapb innern outp
     xsopap pfet_01v8_lvt   4      0.35  1  p2 l  rst   spa   outp
     xsonap pfet_01v8_lvt   4      0.35  1  p2 r  rst   outn  sna
     xsrpap pfet_01v8       2      0.15  1  p2 l  rstb  vrefp spa
@@ -65,8 +78,12 @@ set devices {
     xqc    nfet_01v8       12     1.5   2  n1 c  vcn   vb    qx
     xrc    nfet_01v8       12     1.5   2  n1 c  vcn   vbn   rx
     xnd    nfet_01v8       6      1.5   1  n1 c  vcn   vcn   ny
-    xncasp nfet_01v8       24     1.5   4  n1 l  vcn   foldp outp
-    xncasn nfet_01v8       24     1.5   4  n1 r  vcn   foldn outn
+    xncasp nfet_01v8       24     1.5   4  n1 l  vcn   foldp innerp
+    xncasn nfet_01v8       24     1.5   4  n1 r  vcn   foldn innern
+    xogpn  nfet_01v8_lvt   4      0.25  1  n1 l  swapb outp  innerp
+    xognn  nfet_01v8_lvt   4      0.25  1  n1 r  swapb innern outn
+    xoxpn  nfet_01v8_lvt   4      0.25  1  n1 l  swap  outn  innerp
+    xoxnn  nfet_01v8_lvt   4      0.25  1  n1 r  swap  innern outp
     xsopan nfet_01v8_lvt   2      0.25  1  n1 l  rstb  spa   outp
     xsonan nfet_01v8_lvt   2      0.25  1  n1 r  rstb  outn  sna
     xsrpan nfet_01v8       1      0.18  1  n1 l  rst   vrefp spa
@@ -95,7 +112,7 @@ set devices {
     xsinkn nfet_01v8       64     2     8  n2 r  vbn   degn  foldn
 }
 
-# input pair: xin1 (inp, drain foldn) and xin2 (inn, drain foldp)
+# input pair: xin1 (gatep, drain foldn) and xin2 (gaten, drain foldp)
 set pair_model pfet_01v8_lvt
 set pair_w 96
 set pair_l 0.5
@@ -123,34 +140,49 @@ set resistors {
 }
 
 # routing bands, each track listed top to bottom; nets sharing a track sit on opposite sides
+# outp and outn cross the axis to the output chopper, so each has a track of its own in s2 and s5
 set bands {
     g1 {ib cmc vb}
     s1 {vdda {srcp srcn} tail ib vbn vcn qy}
-    g2 {vcp pdb pd rst rstb ph1b ph2b}
-    s2 {vdda {srcp srcn} {outp outn} ib vcp vb cmc pdb py qy rcm {spa sna} {spb snb} {rpa rna} {rpb rnb} vrefp vrefn}
-    g3 {inn inp}
+    g2 {swap swapb vcp pdb pd rst rstb ph1b ph2b}
+    s2 {vdda {srcp srcn} outn outp ib vcp vb cmc pdb py qy rcm {spa sna} {spb snb} {rpa rna} {rpb rnb} vrefp vrefn {innerp innern}}
+    g0 {vss swap swapb}
+    s0 {{gaten gatep} vss inn inp}
+    g3 {gaten gatep}
     s3 {tail foldp foldn}
-    g4 {inp inn}
+    g4 {gatep gaten}
     s4 {foldp foldn tail}
-    g5 {vcn rst rstb ph1 ph2}
-    s5 {{outp outn} {foldp foldn} vbn rx vcn ny vb qx cmc rcm {spa sna} {spb snb} {rpa rna} {rpb rnb} vrefp vrefn}
+    g5 {swap swapb vcn rst rstb ph1 ph2}
+    s5 {outn outp {foldp foldn} vbn rx vcn ny vb qx cmc rcm {spa sna} {spb snb} {rpa rna} {rpb rnb} vrefp vrefn {innerp innern}}
     g6 {vbn vcn pd}
     s6 {vss {foldp foldn} rx qx vcp ny vbn vcn pdb degr {degp degn}}
     g7 {degr {degp degn}}
     s7 {vss}
 }
 
-# vertical metal3 lanes, in lane pitches from the axis; nets on one lane never overlap in height
+# vertical metal3 lanes, in lane pitches from the axis; nets on one lane never overlap in height.
+# only tail and bias lanes (0, 3 and 4) pass over the input chopper.
 set lanes {
-    tail 0   inn -1   inp 1   foldp -2  foldn 2   outp -3  outn 3
-    vb -4    cmc 4    vcp -5  vcn 5     vbn -6    rcm 6    pd -7    pdb 7
-    rst -8   rstb 8   vrefp -9  vrefn 9
+    tail 0   gaten -1   gatep 1   foldp -2  foldn 2   vcp -3   vcn 3
+    vb -4    cmc 4      vbn -5    rcm 5     pd -6     pdb 6    rst -7   rstb 7
+    vrefp -8   vrefn 8  innerp -9   innern 9
     ib -1    qy 1     srcp -2   srcn 2
     rx -1    qx 1     ny 0
     degp -1  degn 1   degr 0
 }
 
-set ports {vdda vss inp inn outp outn cmc ib pd rst rstb ph1 ph1b ph2 ph2b vrefp vrefn}
+# the gate lanes are drawn to one height, so that each crosses the other's tracks alike
+set matched_lanes {gaten gatep}
+
+# lanes outside the input pair's ring, from the ring outwards: a net on both sides, or a left
+# and right pair. the chopper clocks run as a pair on each side so that each couples alike to
+# both halves; vss shields them from the outputs, whose buses then cross no clock lane.
+set outer_lanes {swap swapb vss {outn outp}}
+
+set ports {vdda vss inp inn outp outn cmc ib pd rst rstb ph1 ph1b ph2 ph2b vrefp vrefn swap swapb}
+
+# internal nets that testbenches probe or name
+set labels {tail foldp foldn vb gatep gaten innerp innern}
 
 # drawing rules
 set grid 0.005
@@ -432,10 +464,24 @@ proc ring_outer {} {
     return [expr {$contact_size / 2.0 + $sub_surround}]
 }
 
+# lowest and highest edge of a row's device cells
+proc row_extent {name} {
+    global dev row_members
+    set y0 {}
+    set y1 {}
+    foreach device $row_members($name) {
+        lassign $dev($device,origin) ox oy
+        lassign $dev($device,cell) cx0 cy0 cx1 cy1
+        lappend y0 [expr {$oy + $cy0}]
+        lappend y1 [expr {$oy + $cy1}]
+    }
+    return [list [tcl::mathfunc::min {*}$y0] [tcl::mathfunc::max {*}$y1]]
+}
+
 proc build {} {
     global devices dev pair_model pair_w pair_l pair_nf capacitors resistors lanes lane_pitch \
-        lane_width ports track points vias1 track_width ring_margin group_gap cap_gap \
-        bus_width bus_pitch row_members row_gap
+        lane_width ports labels track points vias1 track_width ring_margin group_gap cap_gap \
+        bus_width bus_pitch row_members row_gap matched_lanes outer_lanes
 
     set vias1 {}
     set vias2 {}
@@ -474,6 +520,14 @@ proc build {} {
     set zone_top [expr {$p_bottom - [ring_outer]}]
 
     set y [expr {$zone_top - $group_gap}]
+    set c_top [expr {$y - [ring_outer]}]
+    set y [expr {$c_top - $ring_margin}]
+    set y [band g0 $y]
+    set y [row c0 $y]
+    set y [band s0 $y]
+    set c_bottom [expr {$y - $ring_margin}]
+    set y [expr {$c_bottom - [ring_outer] - $group_gap}]
+
     set i_top [expr {$y - [ring_outer]}]
     set y [expr {$i_top - $ring_margin}]
     set y [band g3 $y]
@@ -511,7 +565,7 @@ proc build {} {
     set r_bottom [expr {$y - $ring_margin}]
 
     # transistor wiring
-    set bands_of {p1 {g1 s1} p2 {g2 s2} n1 {g5 s5} n2 {g6 s6}}
+    set bands_of {p1 {g1 s1} p2 {g2 s2} c0 {g0 s0} n1 {g5 s5} n2 {g6 s6}}
     foreach {name model w l nf row side gate even odd} $devices {
         lassign [dict get $bands_of $row] gate_band sd_band
         wire_device $name $gate_band $sd_band $gate $even $odd
@@ -523,13 +577,24 @@ proc build {} {
         stub s7 $bottom $dev($name,x) [expr {$dev($name,end_bottom) + 0.1}]
     }
 
-    # guard rings: vdda around each pmos row, tail around the input pair, vss around each nmos
-    # row and the resistors
+    # guard rings: vdda around each pmos row, vss around the input chopper, tail around the
+    # input pair, vss around each nmos row and the resistors
     set half [expr {[rows_half_width {p1 p2}] + $ring_margin}]
     guard_ring -$half $p_middle $half $p_top nsd nsc nwell
     guard_ring -$half $p_bottom $half $p_middle nsd nsc nwell
     ring_joint $half $p_middle
     foreach band {s1 s2} {ring_tap $band vdda -$half; ring_tap $band vdda $half}
+    set half [expr {[rows_half_width {c0}] + $ring_margin}]
+    guard_ring -$half $c_bottom $half $c_top psd psc psub
+    foreach band {g0 s0} {ring_tap $band vss -$half; ring_tap $band vss $half}
+
+    # metal2 over the chopper row, tied to its ring, shields the gate nets from the lanes above
+    lassign [row_extent c0] y0 y1
+    rect metal2 [expr {-$half - 0.2}] $y0 [expr {$half + 0.2}] $y1
+    for {set y [expr {$y0 + 0.4}]} {$y < $y1 - 0.3} {set y [expr {$y + 1.0}]} {
+        lappend vias1 [list -$half $y] [list $half $y]
+    }
+
     set half [expr {[rows_half_width {pair1}] + $ring_margin}]
     set i_half $half
     guard_ring -$half $i_bottom $half $i_top nsd nsc nwell
@@ -542,9 +607,20 @@ proc build {} {
     ring_joint $half $n_bottom
     foreach band {s6 s7} {ring_tap $band vss -$half; ring_tap $band vss $half}
 
-    # cmfb capacitors beside the input pair, the left ones mirrored
+    # outer lanes start clear of the input pair's ring
     set lane_edge 0
     foreach {net lane} $lanes {set lane_edge [expr {max($lane_edge, abs($lane))}]}
+    set lane [expr {int(ceil(($i_half + [ring_outer] + $lane_width / 2.0 + 0.3) / $lane_pitch))}]
+    set lane [expr {max($lane, $lane_edge + 1)}]
+    set all_lanes $lanes
+    foreach nets $outer_lanes {
+        lassign [concat $nets $nets] left right
+        lappend all_lanes $left -$lane $right $lane
+        set lane_edge $lane
+        incr lane
+    }
+
+    # cmfb capacitors beside the input pair, the left ones mirrored
     set x [expr {max(($lane_edge + 0.5) * $lane_pitch, $i_half + [ring_outer]) + $cap_gap}]
     set zone_middle [expr {($zone_top + $zone_bottom) / 2.0}]
     set risers {}
@@ -569,7 +645,11 @@ proc build {} {
     }
 
     # metal3 lanes join a net's tracks across bands
-    foreach {net lane} $lanes {lappend risers $net [expr {$lane * $lane_pitch}]}
+    foreach {net lane} $all_lanes {lappend risers $net [expr {$lane * $lane_pitch}]}
+    set matched_ys {}
+    foreach net $matched_lanes {
+        foreach key [array names track *,$net] {lappend matched_ys $track($key)}
+    }
     set drawn {}
     foreach {net x} $risers {
         set ys {}
@@ -579,8 +659,10 @@ proc build {} {
             connect $band $net $x
         }
         if {[llength $ys] < 2} {error "lane for $net reaches fewer than two tracks"}
-        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set span $ys
+        if {$net in $matched_lanes} {set span $matched_ys}
+        set y0 [expr {[tcl::mathfunc::min {*}$span] - 0.2}]
+        set y1 [expr {[tcl::mathfunc::max {*}$span] + 0.2}]
         foreach other $drawn {
             lassign $other other_net ox oy0 oy1
             if {abs($ox - $x) < $lane_width + 0.3 && $y0 < $oy1 + 0.3 && $oy0 < $y1 + 0.3} {
@@ -661,15 +743,22 @@ proc build {} {
             set y [expr {($lane_top($net) + $lane_bottom($net)) / 2.0}]
             set layer metal3
         } else {
+            # mid-track, equally far from the two switches on inp and on inn
             set key [lindex [lsort [array names extent *,$net]] 0]
             if {$key eq {}} {error "port $net has no metal to label"}
-            set x [expr {[lindex $extent($key) 0]}]
+            set x [expr {([lindex $extent($key) 0] + [lindex $extent($key) 1]) / 2.0}]
             set y $track($key)
             set layer metal2
         }
         square $layer $x $y 0.1
         label $net c $layer
         port make
+    }
+    foreach net $labels {
+        set x $lane_x($net)
+        set y [expr {($lane_top($net) + $lane_bottom($net)) / 2.0}]
+        square metal3 $x $y 0.1
+        label $net c metal3
     }
 }
 
@@ -692,7 +781,7 @@ proc wire_pair {name gate_band sd_band swap} {
     for {set unit 0} {$unit < $units} {incr unit} {
         set a [expr {($unit % 4 == 0 || $unit % 4 == 3) != $swap}]
         set first [expr {2 * $unit + 1}]
-        gate_bar $name $first [expr {$first + 1}] $gate_band [expr {$a ? "inp" : "inn"}]
+        gate_bar $name $first [expr {$first + 1}] $gate_band [expr {$a ? "gatep" : "gaten"}]
     }
 
     # dummy gates tie to the outer tail columns

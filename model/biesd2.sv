@@ -14,6 +14,8 @@ module biesd2 #(
     parameter real CMP_OFFSET = 0.0,
     parameter real CMP_DELAY = 2.5e-9,
     parameter real WAKE = 1e-6,
+    parameter real CHOP_SUPPRESSION = 0.1,
+    parameter real CHOP_RESIDUAL = 0.0,
     parameter integer SEED = 1
 ) (
     input real vinp,
@@ -22,6 +24,7 @@ module biesd2 #(
     input real vrefn,
     input logic clk,
     input logic pd,
+    input logic chop,
     output logic dout,
     output logic doutb
 );
@@ -50,6 +53,7 @@ module biesd2 #(
     logic rst;
     logic preset;
     logic decision;
+    logic swap;
     integer edges;
 
     function automatic real gauss();
@@ -100,6 +104,14 @@ module biesd2 #(
         flicker = sum;
     endfunction
 
+    // chopped, OTA1's 1/f noise moves to fs/2 and leaves a share behind, with a residual offset
+    function automatic real chopped(input real noise);
+        if (chop === 1'b1)
+            chopped = noise * ((swap ? -1.0 : 1.0) + CHOP_SUPPRESSION) + CHOP_RESIDUAL;
+        else
+            chopped = noise;
+    endfunction
+
     // bias current as a share of its final value, 1% short at WAKE
     function automatic real bias_share();
         real since;
@@ -121,6 +133,7 @@ module biesd2 #(
         edges = 0;
         preset = 1'b1;
         decision = 1'b1;
+        swap = 1'b0;
     end
 
     // reset sequence, counted in clock edges as in the clock generator
@@ -138,6 +151,15 @@ module biesd2 #(
             edges <= edges + 1;
             rst <= edges + 1 < RESET_CYCLES;
         end
+
+    // chopper state, toggled at the start of each phase 1 while chop is high; as in the clock
+    // generator, it is held low until the phase 2 that releases the latch, so the first toggle
+    // comes one counted cycle after rst falls
+    always @(posedge pd or posedge clk)
+        if (pd || preset)
+            swap <= 1'b0;
+        else
+            swap <= chop === 1'b1 ? !swap : 1'b0;
 
     always @(negedge pd)
         woke_at = $realtime * 1e-9;
@@ -163,7 +185,7 @@ module biesd2 #(
     // charge and the dac follows the decision
     always @(negedge clk) begin
         real reference, feedback;
-        x_sampled = vinp - vinn + NOISE_WHITE * $sqrt(OSR) * gauss() + flicker();
+        x_sampled = vinp - vinn + NOISE_WHITE * $sqrt(OSR) * gauss() + chopped(flicker());
         y1_sampled = y1;
         reference = vrefp - vrefn;
         feedback = dout ? reference : -reference;

@@ -11,6 +11,7 @@ module tb;
     real vrefn = 0.35;
     logic clk = 1'b0;
     logic pd = 1'b1;
+    logic chop = 1'b0;
     wire dout, doutb;
 
     integer cycles = 65536;
@@ -18,12 +19,13 @@ module tb;
     real amplitude = 0.0;
     real dc = 0.0;
     real offset = 0.0;
+    integer chopped = 0;
     integer counted = 0;
     integer bits;
     real started;
 
     biesd2 dut (.vinp(vinp), .vinn(vinn), .vrefp(vrefp), .vrefn(vrefn),
-                .clk(clk), .pd(pd), .dout(dout), .doutb(doutb));
+                .clk(clk), .pd(pd), .chop(chop), .dout(dout), .doutb(doutb));
 
     // offset delays the tone's start by that many clock periods
     function automatic real signal(input real t);
@@ -36,6 +38,12 @@ module tb;
         void'($value$plusargs("amplitude=%f", amplitude));
         void'($value$plusargs("dc=%f", dc));
         void'($value$plusargs("offset=%f", offset));
+        void'($value$plusargs("chop=%d", chopped));
+        if (chopped != 0 && chopped != 1) begin
+            $display("+chop=%0d is neither 0 nor 1", chopped);
+            $fatal(1);
+        end
+        chop = chopped == 1;
         bits = $fopen("bits.txt", "w");
         if (bits == 0) begin
             $display("bits.txt can't be written");

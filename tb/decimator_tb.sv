@@ -41,7 +41,7 @@ module decimator_tb;
 
     biesd2 #(.SEED(7)) modulator (
         .vinp(vinp), .vinn(vinn), .vrefp(vrefp), .vrefn(vrefn),
-        .clk(clk), .pd(pd), .dout(dout), .doutb(doutb)
+        .clk(clk), .pd(pd), .chop(1'b0), .dout(dout), .doutb(doutb)
     );
 
     decimator #(.RESET_CYCLES(RESET_CYCLES)) dut (

@@ -302,7 +302,7 @@ def test_dc_unclocked_comparator_fails(tmp_path):
 
 # 1/f part of an integrated noise summary
 
-def noise_summary(tmp_path, parts, extra=""):
+def noise_summary(tmp_path, parts, extra="", name="summary.txt"):
     """parts maps a device to its (1/f, thermal) rms parts; the device total is their root sum square."""
     lines = []
     total = 0.0
@@ -315,7 +315,7 @@ def noise_summary(tmp_path, parts, extra=""):
         else:
             lines += [f"onoise_total.m.{device} = {device_total:.10e}", f"onoise_total.m.{device}.1overf = {flicker_part:.10e}",
                       f"onoise_total.m.{device}.id = {thermal_part:.10e}"]
-    path = tmp_path / "summary.txt"
+    path = tmp_path / name
     path.write_text(f"inoise_total = 1.0e+03\nonoise_total = {np.sqrt(total):.10e}\n" + "\n".join(lines) + "\n" + extra)
     return path
 
@@ -371,3 +371,92 @@ def test_noise_missing_or_garbled_summary_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "flicker_uv" not in done.stdout
+
+
+# one instance's 1/f part, and the chopped in-band estimate
+
+OTA1 = {"xota1.xin1.msky130_fd_pr__pfet_01v8_lvt": (3e-6, 2e-6), "r.xota1.xdegp.rbody": (0.0, 1e-6),
+        "xota1.xsinkp.msky130_fd_pr__nfet_01v8": (4e-6, 1e-6)}
+OTHERS = {"xota10.xin1.msky130_fd_pr__pfet_01v8_lvt": (7e-6, 1e-6), "xota2.xin1.msky130_fd_pr__pfet_01v8_lvt": (6e-6, 0.0),
+          "rxota1": (0.0, 1e-6), "xota1": (2e-6, 0.0)}
+
+
+@pytest.mark.parametrize("first", [OTA1, OTHERS])
+def test_noise_flicker_of_one_instance(tmp_path, first):
+    second = OTHERS if first is OTA1 else OTA1
+    values = noise.contributions(noise_summary(tmp_path, {**first, **second}))
+    assert noise.flicker(values, "xota1") == pytest.approx(5e-6, rel=1e-6)
+    assert noise.flicker(values, "xota1.xsinkp") == pytest.approx(4e-6, rel=1e-6)
+    assert noise.flicker(values) == pytest.approx(np.sqrt(25 + 49 + 36 + 4) * 1e-6, rel=1e-6)
+
+
+def test_noise_flicker_of_an_absent_instance_fails(tmp_path):
+    values = noise.contributions(noise_summary(tmp_path, {**OTA1, **OTHERS}))
+    with pytest.raises(wave.WaveError):
+        noise.flicker(values, "xota3")
+
+
+def chopped_case(tmp_path, inband_ota=(7.2e-6, 9.6e-6), band_ota=(1.8e-6, 2.4e-6), totals=None):
+    """Summaries whose xota1 1/f parts are 12 uV in the band and 3 uV below fs/2, and totals of 20 and 5 uV."""
+    inband = {"xota1.xin1.m": (inband_ota[0], 1e-6), "xota1.xsinkp.m": (inband_ota[1], 0.0), "xota2.xin1.m": (4e-6, 2e-6)}
+    band = {"xota1.xin1.m": (band_ota[0], 30e-6), "xota1.xsinkp.m": (band_ota[1], 0.0), "xota2.xin1.m": (1e-6, 9e-6)}
+    inband_path = noise_summary(tmp_path, inband)
+    band_path = noise_summary(tmp_path, band, name="fs2.txt")
+    direct = np.sqrt(sum(a**2 + b**2 for a, b in inband.values()))
+    if totals is None:
+        totals = f"stage1 = {(20e-6)**2:.10e}\nstage2 = {(5e-6)**2:.10e}\ndirect1_uv = {direct * 1e6:.10e}\n"
+    totals_path = tmp_path / "totals.txt"
+    totals_path.write_text(totals)
+    return inband_path, band_path, totals_path
+
+
+def test_noise_chopped_known_answer(tmp_path):
+    inband, band, totals = chopped_case(tmp_path)
+    total, removed, added = noise.chopped(noise.contributions(inband), noise.contributions(band),
+                                          noise.read_values(totals), "xota1")
+    assert removed == pytest.approx(12e-6, rel=1e-6)
+    assert added == pytest.approx(3e-6, rel=1e-6)
+    assert total == pytest.approx(np.sqrt(400 - 144 + 9 + 25) * 1e-6, rel=1e-6)
+
+
+def test_noise_command_prints_chopped_figures(tmp_path):
+    inband, band, totals = chopped_case(tmp_path)
+    out = subprocess.run([sys.executable, "-m", "measure.noise", str(inband), "--chopped", "xota1", "--band", str(band),
+                          "--totals", str(totals)], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert set(figures) == {"flicker_uv", "flicker1_ota_uv", "flicker_fs2_uv", "inband_chopped_uv"}
+    assert float(figures["flicker_uv"]) == pytest.approx(np.sqrt(144 + 16), rel=1e-5)
+    assert float(figures["flicker1_ota_uv"]) == pytest.approx(12, rel=1e-5)
+    assert float(figures["flicker_fs2_uv"]) == pytest.approx(3, rel=1e-5)
+    assert float(figures["inband_chopped_uv"]) == pytest.approx(np.sqrt(290), rel=1e-5)
+
+
+def test_noise_chopped_instance_larger_than_its_stage_fails(tmp_path):
+    inband, band, totals = chopped_case(tmp_path, inband_ota=(15e-6, 20e-6))
+    with pytest.raises(wave.WaveError):
+        noise.chopped(noise.contributions(inband), noise.contributions(band), noise.read_values(totals), "xota1")
+
+
+@pytest.mark.parametrize("fault", ["no stage2", "another run", "not a number", "garbled"])
+def test_noise_chopped_bad_totals_fail(tmp_path, fault):
+    inband, band, totals = chopped_case(tmp_path)
+    direct = noise.contributions(inband)["onoise_total"] * 1e6
+    lines = {"no stage2": ["stage1 = 4e-10", f"direct1_uv = {direct:.10e}"],
+             "another run": ["stage1 = 4e-10", "stage2 = 2.5e-11", f"direct1_uv = {direct * 1.01:.10e}"],
+             "not a number": ["stage1 = 4e-10", "stage2 = nan", f"direct1_uv = {direct:.10e}"],
+             "garbled": ["stage1 = 4e-10", "stage2 = 2.5e-11", f"direct1_uv {direct:.10e}"]}[fault]
+    totals.write_text("\n".join(lines) + "\n")
+    with pytest.raises(wave.WaveError):
+        noise.chopped(noise.contributions(inband), noise.contributions(band), noise.read_values(totals), "xota1")
+
+
+def test_noise_command_chopped_with_a_missing_file_fails(tmp_path):
+    inband, band, totals = chopped_case(tmp_path)
+    for arguments in (["--chopped", "xota1", "--band", str(tmp_path / "absent.txt"), "--totals", str(totals)],
+                      ["--chopped", "xota1", "--band", str(CASES / "garbled.dat"), "--totals", str(totals)],
+                      ["--chopped", "xota1", "--totals", str(totals)],
+                      ["--chopped", "xota3", "--band", str(band), "--totals", str(totals)]):
+        done = subprocess.run([sys.executable, "-m", "measure.noise", str(inband), *arguments], cwd=ROOT,
+                              capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "_uv" not in done.stdout

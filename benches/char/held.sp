@@ -34,11 +34,13 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 vcmfbrst cmfbrst 0 0
 vcmfbrstb cmfbrstb 0 {vdd}
+vswap swap 0 0
+vswapb swapb 0 {vdd}
 
 * both integrators, with the comparator precharged and preset as the load of the second
 xbias vdda 0 pd ib1 ib2 bias
 xsc1 vdda 0 vinp vinn vrefp vrefn s1p s1n y1p y1n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb sc1
-xota1 vdda 0 g1 s1p y1p y1n cmc1 ib1 pd cmfbrst cmfbrstb ph1 ph1b ph2 ph2b vrefp vrefn ota1
+xota1 vdda 0 g1 s1p y1p y1n cmc1 ib1 pd cmfbrst cmfbrstb ph1 ph1b ph2 ph2b vrefp vrefn swap swapb ota1
 xsc2 vdda 0 y1p y1n vrefp vrefn s2p s2n y2p y2n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb sc2
 xota2 vdda 0 g2 s2p y2p y2n cmc2 ib2 pd cmfbrst cmfbrstb ph1 ph1b ph2 ph2b vrefp vrefn ota2
 vclkc clkc 0 0

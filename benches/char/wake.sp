@@ -39,13 +39,15 @@ vcmfbrst cmfbrst 0 pwl(0 {vdd} 0.701u {vdd} 0.7015u 0)
 vcmfbrstb cmfbrstb 0 pwl(0 0 0.701u 0 0.7015u {vdd})
 vrst rst 0 pwl(0 {vdd} 1.201u {vdd} 1.2015u 0)
 vrstb rstb 0 pwl(0 0 1.201u 0 1.2015u {vdd})
+vswap swap 0 0
+vswapb swapb 0 {vdd}
 
 * bias currents read in series with the otas' bias inputs
 xbias vdda 0 pd ib1 ib2 bias
 vib1 ib1 ib1ota 0
 vib2 ib2 ib2ota 0
 xsc1 vdda 0 vinp vinn vrefp vrefn s1p s1n y1p y1n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb sc1
-xota1 vdda 0 s1n s1p y1p y1n cmc1 ib1ota pd cmfbrst cmfbrstb ph1 ph1b ph2 ph2b vrefp vrefn ota1
+xota1 vdda 0 s1n s1p y1p y1n cmc1 ib1ota pd cmfbrst cmfbrstb ph1 ph1b ph2 ph2b vrefp vrefn swap swapb ota1
 xsc2 vdda 0 y1p y1n vrefp vrefn s2p s2n y2p y2n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb sc2
 xota2 vdda 0 s2n s2p y2p y2n cmc2 ib2ota pd cmfbrst cmfbrstb ph1 ph1b ph2 ph2b vrefp vrefn ota2
 

@@ -178,12 +178,13 @@ Transistor tone section gives the table.
 | Cell | File | Ports |
 |---|---|---|
 | bias | analog/bias.spice | vdda vss pd ib1 ib2 |
-| ota1, ota2 | analog/ota1.spice, analog/ota2.spice | vdda vss inp inn outp outn cmc ib pd rst rstb ph1 ph1b ph2 ph2b vrefp vrefn |
+| ota1 | analog/ota1.spice | vdda vss inp inn outp outn cmc ib pd rst rstb ph1 ph1b ph2 ph2b vrefp vrefn swap swapb |
+| ota2 | analog/ota2.spice | vdda vss inp inn outp outn cmc ib pd rst rstb ph1 ph1b ph2 ph2b vrefp vrefn |
 | sc1 | analog/sc1.spice | vdda vss vinp vinn vrefp vrefn sump sumn outp outn ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb |
 | sc2 | analog/sc2.spice | vdda vss y1p y1n vrefp vrefn sump sumn outp outn, then the phases as sc1 |
 | comparator | analog/comparator.spice | vddd vss clk inp inn rst q qb |
-| clockgen | analog/clockgen.spice | vddd vss clk pd q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb cmfbrst cmfbrstb latchrst clkc |
-| modulator | analog/modulator.spice | vdda vddd vss clk pd vinp vinn vrefp vrefn dout doutb |
+| clockgen | analog/clockgen.spice | vddd vss clk pd q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dacp dacpb dacn dacnb rst rstb cmfbrst cmfbrstb latchrst clkc chop swap swapb |
+| modulator | analog/modulator.spice | vdda vddd vss clk pd chop vinp vinn vrefp vrefn dout doutb |
 
 `modulator.spice` only connects the leaf cells. In it each sc cell's `sump`
 meets the OTA's `inn` and `sumn` meets `inp`, so y1 = outp - outn rises with
@@ -283,6 +284,9 @@ from a seeded generator), the comparator has an offset and a decision time, and
 the OTAs' speed follows the bias current, which reaches 1% of its final value at
 the wake-up time. The reset sequence is counted in clock edges as in the clock
 generator, and the latch holds q = 1 through the first counted decision.
+With `chop` high the 1/f part that reaches the input alternates in sign every
+cycle, as the chopper moves it to fs/2, and only CHOP_SUPPRESSION of it, with
+the residual offset CHOP_RESIDUAL, stays in the band.
 
 | Parameter | Meaning |
 |---|---|
@@ -293,6 +297,8 @@ generator, and the latch holds q = 1 through the first counted decision.
 | NOISE_WHITE, NOISE_FLICKER | input-referred in-band noise, white and 1/f parts (V rms) |
 | CMP_OFFSET, CMP_DELAY | comparator offset (V) and decision time (s) |
 | WAKE | bias and output common modes within 1% after pd falls (s) |
+| CHOP_SUPPRESSION | share of OTA1's 1/f part left in the band in chopped mode, from the chop bench with 1 uA applied at a folding node |
+| CHOP_RESIDUAL | input-referred offset left in chopped mode, from the same run (V) |
 | SEED | noise generator's seed |
 
 The `model` bench characterises the blocks at the run's corner and mismatch
@@ -353,6 +359,7 @@ their reasons, in `signoff/pending`.
 | `make layout` | the GDS and the merged extracted netlists in `build/extracted/` |
 | `make check` | the unit tests, the layout, then `signoff run` on each configuration in `signoff/` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed.rst` |
+| `make offsets` | OTA1's offset in both modes over the ten mismatch samples at tt, from the whole circuit at 0 of full scale, outside CI, into `doc/offsets.rst` |
 | `make spectrum` | 4,096 cycles of a -6 dBFS tone on transistors at tt and ff_hot beside the model's spread over 50 records, outside CI (hours) |
 | `make plots` | the layout pictures and the datasheet's curves in `doc/` |
 | `make characteristics` | `doc/characteristics.rst` from the last `make check` |
@@ -371,8 +378,8 @@ matplotlib. CI runs
 | benches/ | ngspice decks, one a figure group, the held-phase include, the command benches, and the characterisation decks in benches/char/ |
 | model/ | the real-number model and its tone testbench |
 | rtl/, tb/, flow/ | the decimator, its benches and its flow script |
-| measure/ | the wake-up, settling, start-up, DC-mean, decision, noise, spectrum and tone-bit measurements (Python) |
+| measure/ | the wake-up, settling, start-up, DC-mean, decision, noise, chopper, spectrum and tone-bit measurements (Python) |
 | tests/ | unit tests of measure/ and of layout/merge.tcl, planted faults in tests/faults/, test inputs in tests/cases/ |
 | signoff/ | the configurations, the locked limits and the pending list |
-| crossed/, spectrum/ | the configurations of the runs outside CI |
-| doc/ | datasheet, design review, design failures, crossed corners, pictures and their scripts |
+| crossed/, spectrum/, offsets/ | the configurations of the runs outside CI, and their table scripts |
+| doc/ | datasheet, design review, design failures, crossed corners, offsets, pictures and their scripts |

@@ -110,8 +110,13 @@ proc blocks::measure {module args} {
 # nodesets, so that every later operating point starts beside its solution.
 proc blocks::start {dir} {
     set path [file join $dir start.inc]
+    # Newton's starting point for OTA1's outputs and CMFB: with the chopper switches in the path,
+    # gmin and source stepping failed at ss_cold and the transient operating point stopped with
+    # both outputs near 0.1 V
     set handle [open $path w]
     puts $handle ".param servo=1 null1=0 null2=0"
+    puts $handle ".nodeset v(cmc1)=0.43 v(cmc2)=0.43 v(y1p)=0.8 v(y1n)=0.8 v(y2p)=0.8 v(y2n)=0.8"
+    puts $handle ".nodeset v(xota1.innerp)=0.8 v(xota1.innern)=0.8 v(xota1.foldp)=0.3 v(xota1.foldn)=0.3 v(xota1.tail)=1"
     close $handle
     file delete [file join $dir op.txt]
     simulate $dir [deck held $dir ".control\nset num_threads=1\nop\nprint all > op.txt\n.endc\n.end\n" held_op]

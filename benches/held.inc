@@ -79,3 +79,4 @@ rcm2 cmc2 cmdc2 100meg noisy=0
 * path, gmin and source stepping both failed at ss_cold with phase 1 held, and the transient
 * operating point that followed stopped with cmc1 at 0.13 V and the outputs near vdd.
 .nodeset v(cmc1)=0.43 v(cmc2)=0.43 v(y1p)=0.8 v(y1n)=0.8 v(y2p)=0.8 v(y2n)=0.8
+.nodeset v(xota1.innerp)=0.8 v(xota1.innern)=0.8 v(xota1.foldp)=0.3 v(xota1.foldn)=0.3 v(xota1.tail)=1

@@ -87,4 +87,4 @@ characteristics:
 offsets: deps layout
 	mkdir -p build
 	-signoff sim offsets/offsets.toml offset --corner tt --samples 10 -j 4 --out build/offsets > build/offsets.log 2>&1
-	tclsh offsets/table.tcl build/offsets/spec/values.csv $$(git rev-parse --short HEAD) 10 > doc/offsets.rst
+	tclsh offsets/table.tcl build/offsets/spec/offset $$(git rev-parse --short HEAD) 10 > doc/offsets.rst

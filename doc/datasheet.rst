@@ -275,6 +275,69 @@ against floors of -85.8 and -80.3 dBc; ff_hot: -95.3 and -83.7 dBc against
 .. image:: spectrum_transistors_tt.png
 .. image:: spectrum_transistors_ff_hot.png
 
+Chopped mode
+------------
+
+With ``chop`` high the first integrator is chopped. Chopper switches inside
+OTA1 cross its input-pair gates between the summing nodes and its cascode
+drains between the outputs, so OTA1's offset and 1/f noise are carried to
+fs/2, out of the band, while the summing nodes, the integrating capacitors,
+the CMFB sense and the output load stay where they are. The input switches are
+NMOS (the summing nodes sit near vrefn), the output switches lvt transmission
+gates. The chop phase ``swap`` toggles once a cycle on ph2d's fall, and the
+clock generator holds phase 1 back until a replica of the swap path has
+switched, so every toggle is over before the CMFB refresh capacitors join the
+outputs and before sc2 starts to sample y1. ``pd`` clears the chop state
+through ``latchrst``, and the first toggle comes in the cycle after the
+comparator preset is released. With ``chop`` low the switches rest straight,
+and phase 1 waits for the replica in both modes, so the timing is the same.
+
+The figures of the chopped mode, each from the run named beside it. Runs
+marked 61f9655 or f1104d8 used the circuit of those commits with ota1 and sc1
+extracted, unless said; the clocks bench is a schematic.
+
+=============================== ============== ========================== ===========================================
+Row                             Limit          Figure                     Run
+=============================== ============== ========================== ===========================================
+chop_suppression_db, 10 samples at least 20 dB 36.6 to 45.9 dB            ``signoff sim ... chop --samples 10``, tt, 61f9655
+chop_order                      at least 0 ns  0.80 to 1.67 ns            clocks at the five corners, schematic, 61f9655
+chop_lead                       at least 0 ns  0.87 to 2.67 ns            clocks at the five corners, schematic, 61f9655
+chop_settling                   at most 0.3%   0.029 to 0.094%            chopsettle at the five corners, f1104d8
+wakeup_chopped                  at most 2 us   0.94 us                    wakeup at tt and ff_cold, 61f9655
+sndr_chopped                    at least 76 dB 81.95 dB                   model at tt, schematic, 61f9655
+sndr_chopped_stretch            at least 82 dB 81.95 dB (missed, stretch) model at tt, schematic, 61f9655
+=============================== ============== ========================== ===========================================
+
+The suppression bench reads OTA1's offset from the first integrator's drift
+over 16 cycles in each mode of one mismatch sample, with 5 uA applied at a
+folding node (about 16.8 mV at OTA1's input) beside the sample's own offset.
+Over the ten samples the unchopped offset was 8.4 to 25.4 mV and the chopped
+residual 110 to 308 uV. A residual of this size is left whatever OTA1's offset:
+on the extracted cells at tt without mismatch it is 102 uV against an
+unchopped offset of -21 uV, and most of it comes with sc1's extraction (58 uV
+with sc1 extracted and ota1 a schematic, 9 uV the other way round). The
+charge that each toggle's switches leave on the summing nodes divides between
+the two sides as their capacitances do, so a difference in the summing-node
+wiring leaves a charge of one sign at both toggles of a cycle pair.
+
+The noise estimate from .noise (``noise`` bench at the five corners,
+f1104d8) gives 13.8 to 17.5 uV in the band in chopped mode against 17.2 to
+20.1 uV unchopped: OTA1's in-band 1/f part (9.7 to 10.3 uV) is taken out, its
+1/f part in the band below fs/2 (0.58 to 0.61 uV) counted in its place, and
+the chopper switches' thermal noise is in both. The model scales its 1/f part
+by the ratio of chopped to unchopped offset that the same bench shows at each
+corner with 1 uA applied (0.0012 at tt on the schematic), which can only
+overstate what stays in the band.
+
+``make offsets`` runs the whole circuit at 0 of full scale for 256 cycles at
+tt over the ten mismatch samples in both modes and writes ``doc/offsets.rst``.
+The run at 61f9655 was stopped after all ten samples unchopped and the first
+two chopped, to leave the machine to the CI run, and the table was written
+from the runs it had finished. Unchopped, the input offset spreads from -8.9
+to +8.9 mV (sigma 5.2 mV over ten samples); chopped, samples 1 and 2 (-8.9 and
++3.9 mV unchopped) read -0.042 and -0.005 mV. The other eight chopped samples
+were not run.
+
 Pending
 -------
 
@@ -285,5 +348,6 @@ tt (81.4 dB), ss_cold (81.96 dB) and ff_cold (81.9 dB), and the 1 us wake-up at
 ff_cold (1.44 us) and ff_hot (1.2 us). The whole CI run takes 44 minutes and
 255 CPU-minutes against 30 minutes and 170 CPU-minutes, and a 256-cycle
 transistor deck 700 to 900 CPU-seconds against 300 (see the README's CPU
-section). The chopped first integrator and the programmable oversampling
-ratio are not built.
+section). The chopped mode's stretch of 82 dB is missed at tt (81.95 dB, model
+on the schematic). The offset table's chopped column holds two of its ten
+samples. The programmable oversampling ratio is not built.

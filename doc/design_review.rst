@@ -266,8 +266,8 @@ exercises the case. Where that bench is not yet met, the item stands in
        and ff_hot only, with that reason in each row; the planted fault
        (``chop_no_toggle``) aims at the short suppression bench; wake-up in
        chopped mode runs at every corner.
-     - The README's CPU section, with the summed CPU of the clean-clone CI
-       run @CIRUN@.
+     - The README's CPU section: each new run's CPU, and the summed CPU of
+       a whole run estimated from them (about 450 to 500 CPU-minutes).
    * - 23
      - Every chopped-mode row passes with a chopper stuck: the corners carry
        no mismatch, so OTA1's offset is near zero.
@@ -276,8 +276,10 @@ exercises the case. Where that bench is not yet met, the item stands in
        drift in both modes of one mismatch sample, with a known offset
        applied inside the chopper; the model's chopped 1/f part is scaled by
        the ratio the same bench gives at each corner.
-     - ``chop_suppression_db`` over ten mismatch samples at tt; the fault
-       ``chop_no_toggle`` reads 0 dB there.
+     - ``chop_suppression_db`` over ten mismatch samples at tt (36.6 to
+       45.9 dB at 61f9655); the fault ``chop_no_toggle`` holds swap low, so
+       both runs of a sample are one circuit, and ``tests/test_chop.py``
+       checks that two equal runs read 0 dB.
    * - 24
      - A chop phase derived from clk lands within a gate delay of ph2's fall;
        an error alternating with chop of 0.1% of y1 costs about 2 dB of SNDR

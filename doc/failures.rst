@@ -312,3 +312,15 @@ Each failure met while designing biesd2, with its cause and the fix.
      - lvt gates as in the CMFB sense switches (nfet_01v8_lvt w = 4 l = 0.25,
        pfet_01v8_lvt w = 8 l = 0.35): at most 2.9 kOhm, and 86.7 deg at the
        same offset.
+   * - The model's agreement at ss_cold fell to 55 to 154 %FS after the
+       chopper switches went into OTA1
+     - In the characterisation's held deck, Newton's gmin and source stepping
+       both failed at ss_cold, and the transient operating point that ngspice
+       falls back on stopped with OTA1's outputs near 0.1 V: the servo read a
+       70 mV offset and the gain as 1.6. The cmfb bench's held phase 1 did
+       the same with its outputs near vdd. Both benches had converged
+       before, without the switches.
+     - The first pass of the held deck and benches/held.inc give ``.nodeset``
+       values for OTA1's outputs, cascode drains, folding nodes, tail and
+       both cmc nodes; true gmin stepping then converges, and the
+       characterised gain is 66.15 dB again.

@@ -108,6 +108,34 @@ model figures, whose characterised wake-up time is now 0.7 us at tt instead of
 81.56 dB. `doc/crossed.rst` has the crossed corners from `make crossed` at a75c7f7 (the
 circuit of dbd2d10): every row met at the eight crossings.
 
+### Chopped mode
+
+The chopped first integrator (`chop` high) was added at 61f9655 and f1104d8,
+after the run above. Its rows, from the runs named (ota1 and sc1 extracted
+unless said):
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| chop_suppression_db, 10 samples at tt | at least 20 dB | 36.6 to 45.9 dB | chop, 61f9655 |
+| chop_order | at least 0 ns | 0.80 to 1.67 ns | clocks, five corners, schematic |
+| chop_lead | at least 0 ns | 0.87 to 2.67 ns | clocks, five corners, schematic |
+| chop_settling | at most 0.3 % | 0.029 to 0.094 % | chopsettle, five corners, f1104d8 |
+| wakeup_chopped | at most 2 us | 0.94 us | wakeup at tt and ff_cold, 61f9655 |
+| sndr_chopped | at least 76 dB | 81.95 dB | model at tt, schematic, 61f9655 |
+| sndr_chopped_stretch | at least 82 dB | 81.95 dB, missed (stretch) | same |
+| function_chopped, decision_errors_chopped, agreement_chopped | 2 %FS, 0, 2 %FS | see below | the CI run at f1104d8 |
+
+The in-band noise in chopped mode, an estimate from .noise, is 13.8 to
+17.5 uV over the corners against 17.2 to 20.1 uV unchopped (noise bench,
+f1104d8). With `chop` low the rows of the run above were re-run at 61f9655 and
+f1104d8 as follows: settling 145.1 ns at ss_cold (140.0 before, OTA1 redrawn
+with the switches), phase margin 84.9 deg at ff_hot, OTA2's 87.4 deg, wake-up
+0.94 us at every corner (1.44 us before), active current 166.2 uA at tt,
+power-down 0.016 uA at ff_hot, in-band noise 20.1 uV at ff_hot, and the model's
+SNDR 80.7 dB at ss_cold to 82.5 dB at ss_hot. The clean-clone `.ci/run` at
+f1104d8, which judges every row at once, had not finished when this was
+written (see the closing paragraph of the CPU section).
+
 ### CPU time
 
 Each ngspice run is one thread; signoff runs up to eight at once on 8 cores.
@@ -134,6 +162,24 @@ take over two hours on two cores, past the 120-minute limit of a change; on
 two cores the load is lighter, so the figure there would be lower, but no run
 on two cores was made. The three figures stay listed as `cpu_time` in
 `signoff/pending`.
+
+The chopped mode adds these runs to a whole CI run. CPU-seconds are ngspice's
+own (`rusage all`), taken under loads of 12 to 20 simulations on the eight
+cores, so on a quiet machine they would be about half:
+
+| Run | Count in CI | CPU each | Source |
+|---|---|---|---|
+| chop (two 12 us transients of the first integrator) | 10 samples, and 10 again for the fault `chop_no_toggle` | 197 to 258 CPU-s | `signoff sim ... chop --samples 10` at 61f9655 |
+| chopsettle (two 6 us transients) | 5 corners | 452 to 517 CPU-s | `signoff sim ... chopsettle` at f1104d8 |
+| dc, chopped, 0.05 FS | 3 corners | 1,400 to 2,250 CPU-s (the dc deck under the same load) | `make offsets` at 61f9655 |
+| wakeup, chopped | 5 corners | as the unchopped wakeup deck (no `rusage` in it) | |
+| model, chopped (characterisation, two chop transients, 65,536 cycles) | 5 corners | the unchopped model bench and two chop transients | |
+
+Summed, these are about 200 to 250 CPU-minutes on top of the 255 of the run at
+dbd2d10, so a whole CI run after this change is about 450 to 500
+CPU-minutes against the plan's 170: a miss, recorded under `cpu_time` in
+`signoff/pending`. The clean-clone run at f1104d8 that is to measure it was
+still running when this was written.
 
 Where the time goes, from `rusage all` on the dc deck at tt and 0.05 FS, run
 side by side under the same load on the clock generator of 192 transistors

@@ -329,3 +329,37 @@ proc model_record {folder model count args} {
 proc run_model {dir params count args} {
     return [model_record $dir [compile_model $dir $params] $count {*}$args]
 }
+
+# the row's chop parameter, 0 where it sets none
+proc chop_mode {} {
+    set chop 0
+    if {[info exists ::env(SIGNOFF_CHOP)]} {
+        set chop $::env(SIGNOFF_CHOP)
+    }
+    if {![string is double -strict $chop] || $chop ni {0 1 0.0 1.0}} {
+        error "SIGNOFF_CHOP is '$chop', not 0 or 1"
+    }
+    return [expr {int($chop)}]
+}
+
+# params with the chopped mode's two figures from characterise_chop merged in, each checked
+# to be a finite number and the share positive: a share of zero would take the 1/f noise out
+# of the model altogether
+proc merge_chop {dir params} {
+    if {[catch {characterise_chop $dir} chopped]} {
+        error "characterise_chop: $chopped"
+    }
+    foreach name {CHOP_SUPPRESSION CHOP_RESIDUAL} {
+        if {[catch {dict get $chopped $name} value] || ![string is double -strict $value]
+                || ![expr {$value == $value && abs($value) < 1e300}]} {
+            error "characterise_chop gave no number for $name"
+        }
+        dict set params $name [expr {double($value)}]
+    }
+    if {[dict get $params CHOP_SUPPRESSION] <= 0.0} {
+        error "characterise_chop gave a suppression of [dict get $params CHOP_SUPPRESSION]"
+    }
+    puts [format "chop_suppression = %.6g" [dict get $params CHOP_SUPPRESSION]]
+    puts [format "chop_residual_uv = %.6g" [expr {[dict get $params CHOP_RESIDUAL] * 1e6}]]
+    return $params
+}

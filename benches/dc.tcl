@@ -31,14 +31,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DC_FS} {
 set root [pwd]
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set input $::env(SIGNOFF_DC_FS)
-set chop 0
-if {[info exists ::env(SIGNOFF_CHOP)]} {
-    set chop $::env(SIGNOFF_CHOP)
+if {[catch {chop_mode} chop]} {
+    fail $chop
 }
-if {![string is double -strict $chop] || $chop ni {0 1 0.0 1.0}} {
-    fail "SIGNOFF_CHOP is '$chop', not 0 or 1"
-}
-set chop [expr {int($chop)}]
 file mkdir $dir
 
 # transistor deck: benches/dc.sp with the corner's models and cells in place of the include
@@ -98,22 +93,8 @@ set started [clock milliseconds]
 if {[catch {characterise [file join $dir blocks]} parameters]} {
     fail $parameters
 }
-if {$chop} {
-    if {[catch {characterise_chop [file join $dir chop]} chopped]} {
-        fail "characterise_chop: $chopped"
-    }
-    foreach name {CHOP_SUPPRESSION CHOP_RESIDUAL} {
-        if {[catch {dict get $chopped $name} value] || ![string is double -strict $value]
-                || ![expr {$value == $value && abs($value) < 1e300}]} {
-            fail "characterise_chop gave no number for $name"
-        }
-        dict set parameters $name [expr {double($value)}]
-    }
-    if {[dict get $parameters CHOP_SUPPRESSION] <= 0.0} {
-        fail "characterise_chop gave a suppression of [dict get $parameters CHOP_SUPPRESSION]"
-    }
-    puts [format "chop_suppression = %.6g" [dict get $parameters CHOP_SUPPRESSION]]
-    puts [format "chop_residual_uv = %.6g" [expr {[dict get $parameters CHOP_RESIDUAL] * 1e6}]]
+if {$chop && [catch {merge_chop [file join $dir chop] $parameters} parameters]} {
+    fail $parameters
 }
 if {[catch {run_model $dir $parameters 256 +cycles=256 +dc=$input +chop=$chop} bits]} {
     fail $bits

@@ -13,14 +13,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 set dir [file normalize $::env(SIGNOFF_DIR)]
-set chop 0
-if {[info exists ::env(SIGNOFF_CHOP)]} {
-    set chop $::env(SIGNOFF_CHOP)
+if {[catch {chop_mode} chop]} {
+    fail $chop
 }
-if {![string is double -strict $chop] || $chop ni {0 1 0.0 1.0}} {
-    fail "SIGNOFF_CHOP is '$chop', not 0 or 1"
-}
-set chop [expr {int($chop)}]
 file mkdir $dir
 
 # block parameters at this corner and sample
@@ -62,22 +57,9 @@ foreach {figure name scale} {
 if {$chop} {
     set started [clock milliseconds]
     set cpu [blocks::cpu]
-    if {[catch {characterise_chop [file join $dir chop]} chopped]} {
-        fail "characterise_chop: $chopped"
+    if {[catch {merge_chop [file join $dir chop] $params} params]} {
+        fail $params
     }
-    foreach name {CHOP_SUPPRESSION CHOP_RESIDUAL} {
-        if {[catch {dict get $chopped $name} value] || ![string is double -strict $value]
-                || ![expr {$value == $value && abs($value) < 1e300}]} {
-            fail "characterise_chop gave no number for $name"
-        }
-        dict set params $name [expr {double($value)}]
-    }
-    # a share of zero would take the 1/f noise out of the model altogether
-    if {[dict get $params CHOP_SUPPRESSION] <= 0.0} {
-        fail "characterise_chop gave a suppression of [dict get $params CHOP_SUPPRESSION]"
-    }
-    puts [format "chop_suppression = %.6g" [dict get $params CHOP_SUPPRESSION]]
-    puts [format "chop_residual_uv = %.6g" [expr {[dict get $params CHOP_RESIDUAL] * 1e6}]]
     took characterise_chop $started $cpu
 }
 

@@ -304,8 +304,8 @@ chop_order                      at least 0 ns  0.80 to 1.67 ns            clocks
 chop_lead                       at least 0 ns  0.87 to 2.67 ns            clocks at the five corners, schematic, 61f9655
 chop_settling                   at most 0.3%   0.029 to 0.094%            chopsettle at the five corners, f1104d8
 wakeup_chopped                  at most 2 us   0.94 us                    wakeup at tt and ff_cold, 61f9655
-sndr_chopped                    at least 76 dB 81.95 dB                   model at tt, schematic, 61f9655
-sndr_chopped_stretch            at least 82 dB 81.95 dB (missed, stretch) model at tt, schematic, 61f9655
+sndr_chopped                    at least 76 dB 83.08 dB                   model at tt, fa69cdf
+sndr_chopped_stretch            at least 82 dB 83.08 dB (met, stretch)    model at tt, fa69cdf
 =============================== ============== ========================== ===========================================
 
 The suppression bench reads OTA1's offset from the first integrator's drift
@@ -326,8 +326,8 @@ f1104d8) gives 13.8 to 17.5 uV in the band in chopped mode against 17.2 to
 1/f part in the band below fs/2 (0.58 to 0.61 uV) counted in its place, and
 the chopper switches' thermal noise is in both. The model scales its 1/f part
 by the ratio of chopped to unchopped offset that the same bench shows at each
-corner with 1 uA applied (0.0012 at tt on the schematic), which can only
-overstate what stays in the band.
+corner with 1 uA applied (0.036 at tt, a residual of 124 uV against about
+3.4 mV), which can only overstate what stays in the band.
 
 ``make offsets`` runs the whole circuit at 0 of full scale for 256 cycles at
 tt over the ten mismatch samples in both modes and writes ``doc/offsets.rst``.
@@ -348,6 +348,6 @@ tt (81.4 dB), ss_cold (81.96 dB) and ff_cold (81.9 dB), and the 1 us wake-up at
 ff_cold (1.44 us) and ff_hot (1.2 us). The whole CI run takes 44 minutes and
 255 CPU-minutes against 30 minutes and 170 CPU-minutes, and a 256-cycle
 transistor deck 700 to 900 CPU-seconds against 300 (see the README's CPU
-section). The chopped mode's stretch of 82 dB is missed at tt (81.95 dB, model
-on the schematic). The offset table's chopped column holds two of its ten
-samples. The programmable oversampling ratio is not built.
+section). The chopped mode's rows ran outside CI at the corners named in the
+Chopped mode section only; the clean-clone run that judges them all had not
+finished. The offset table's chopped column holds two of its ten samples. The programmable oversampling ratio is not built.

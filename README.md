@@ -121,8 +121,8 @@ unless said):
 | chop_lead | at least 0 ns | 0.87 to 2.67 ns | clocks, five corners, schematic |
 | chop_settling | at most 0.3 % | 0.029 to 0.094 % | chopsettle, five corners, f1104d8 |
 | wakeup_chopped | at most 2 us | 0.94 us | wakeup at tt and ff_cold, 61f9655 |
-| sndr_chopped | at least 76 dB | 81.95 dB | model at tt, schematic, 61f9655 |
-| sndr_chopped_stretch | at least 82 dB | 81.95 dB, missed (stretch) | same |
+| sndr_chopped | at least 76 dB | 83.08 dB | model at tt, fa69cdf |
+| sndr_chopped_stretch | at least 82 dB | 83.08 dB, met (stretch) | same |
 | function_chopped, decision_errors_chopped, agreement_chopped | 2 %FS, 0, 2 %FS | see below | the CI run at f1104d8 |
 
 The in-band noise in chopped mode, an estimate from .noise, is 13.8 to
@@ -256,7 +256,7 @@ nets, so the merge changes no circuit; it takes a fifth of the CPU of a dc run
 
 | Cell | Size | Drawn as |
 |---|---|---|
-| ota1 | 146.4 x 127.7 um | input pair in two ABBA rows with dummy fingers at both ends; every matched pair, the degeneration resistors and the load capacitors mirrored about one axis; each PMOS row in an n-well ring, each NMOS and resistor row in a substrate ring |
+| ota1 | 154.5 x 146.9 um | input pair in two ABBA rows with dummy fingers at both ends; every matched pair, the degeneration resistors and the load capacitors mirrored about one axis; each PMOS row in an n-well ring, each NMOS and resistor row in a substrate ring; the four input chopper switches in their own substrate ring on the axis, under a metal2 plate on vss, and the eight output gates mirrored beside the cascodes; swap and swapb couple to gatep and gaten within 0.0001 fF of each other |
 | sc1 | 178.2 x 78.1 um | Cs1 and Ci1 from 0.5 pF MIM units in one array, the integrating units of each side point-symmetric about the centre and the two sampling units mirrored across it, a ring of 18 dummies; metal4 top plates to the summing nodes in a centre channel, metal3 bottom plates to the switches beside the array |
 
 `signoff/integrator1.toml` holds the drawn cells alone (DRC, LVS, extraction

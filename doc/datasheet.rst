@@ -336,7 +336,9 @@ two chopped, to leave the machine to the CI run, and the table was written
 from the runs it had finished. Unchopped, the input offset spreads from -8.9
 to +8.9 mV (sigma 5.2 mV over ten samples); chopped, samples 1 and 2 (-8.9 and
 +3.9 mV unchopped) read -0.042 and -0.005 mV. The other eight chopped samples
-were not run.
+were not run. In sample 8 unchopped one decision went against the sign of y2
+held at 23.4 mV; no row counts decisions under mismatch, and the cause (the
+comparator's own mismatch offset is the likely one) was not measured.
 
 Pending
 -------

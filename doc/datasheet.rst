@@ -304,6 +304,9 @@ chop_order                      at least 0 ns  0.80 to 1.67 ns            clocks
 chop_lead                       at least 0 ns  0.87 to 2.67 ns            clocks at the five corners, schematic, 61f9655
 chop_settling                   at most 0.3%   0.029 to 0.094%            chopsettle at the five corners, f1104d8
 wakeup_chopped                  at most 2 us   0.94 us                    wakeup at tt and ff_cold, 61f9655
+function_chopped                at most 2 %FS  0.31 %FS at tt             dc at tt, 0.05 FS, fa69cdf
+decision_errors_chopped         0              0 at tt                    same
+agreement_chopped               at most 2 %FS  0.78 %FS at tt             same
 sndr_chopped                    at least 76 dB 83.08 dB                   model at tt, fa69cdf
 sndr_chopped_stretch            at least 82 dB 83.08 dB (met, stretch)    model at tt, fa69cdf
 =============================== ============== ========================== ===========================================

@@ -123,7 +123,7 @@ unless said):
 | wakeup_chopped | at most 2 us | 0.94 us | wakeup at tt and ff_cold, 61f9655 |
 | sndr_chopped | at least 76 dB | 83.08 dB | model at tt, fa69cdf |
 | sndr_chopped_stretch | at least 82 dB | 83.08 dB, met (stretch) | same |
-| function_chopped, decision_errors_chopped, agreement_chopped | 2 %FS, 0, 2 %FS | see below | the CI run at f1104d8 |
+| function_chopped, decision_errors_chopped, agreement_chopped | 2 %FS, 0, 2 %FS | 0.31 %FS, 0, 0.78 %FS at tt (855 CPU-s for the transistor deck); ss_cold and ff_hot not yet run on this circuit | dc at tt, 0.05 FS, fa69cdf |
 
 The in-band noise in chopped mode, an estimate from .noise, is 13.8 to
 17.5 uV over the corners against 17.2 to 20.1 uV unchopped (noise bench,

@@ -307,8 +307,8 @@ wakeup_chopped                  at most 2 us   0.94 us                    wakeup
 function_chopped                at most 2 %FS  0.31 %FS at tt             dc at tt, 0.05 FS, fa69cdf
 decision_errors_chopped         0              0 at tt                    same
 agreement_chopped               at most 2 %FS  0.78 %FS at tt             same
-sndr_chopped                    at least 76 dB 83.08 dB                   model at tt, fa69cdf
-sndr_chopped_stretch            at least 82 dB 83.08 dB (met, stretch)    model at tt, fa69cdf
+sndr_chopped                    at least 76 dB 81.54 to 83.43 dB          model, five corners, fa69cdf (tt) and 8aad0f4
+sndr_chopped_stretch            at least 82 dB missed at ff_hot (81.54)    same
 =============================== ============== ========================== ===========================================
 
 The suppression bench reads OTA1's offset from the first integrator's drift

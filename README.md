@@ -121,8 +121,8 @@ unless said):
 | chop_lead | at least 0 ns | 0.87 to 2.67 ns | clocks, five corners, schematic |
 | chop_settling | at most 0.3 % | 0.029 to 0.094 % | chopsettle, five corners, f1104d8 |
 | wakeup_chopped | at most 2 us | 0.94 us | wakeup at tt and ff_cold, 61f9655 |
-| sndr_chopped | at least 76 dB | 83.08 dB | model at tt, fa69cdf |
-| sndr_chopped_stretch | at least 82 dB | 83.08 dB, met (stretch) | same |
+| sndr_chopped | at least 76 dB | 81.54 dB (ff_hot) to 83.43 dB (ff_cold) | model at tt (fa69cdf) and the other four corners (8aad0f4) |
+| sndr_chopped_stretch | at least 82 dB | missed at ff_hot (81.54 dB), met at the other corners | same |
 | function_chopped, decision_errors_chopped, agreement_chopped | 2 %FS, 0, 2 %FS | 0.31 %FS, 0, 0.78 %FS at tt (855 CPU-s for the transistor deck); ss_cold and ff_hot not yet run on this circuit | dc at tt, 0.05 FS, fa69cdf |
 
 The in-band noise in chopped mode, an estimate from .noise, is 13.8 to

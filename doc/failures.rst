@@ -324,3 +324,10 @@ Each failure met while designing biesd2, with its cause and the fix.
        values for OTA1's outputs, cascode drains, folding nodes, tail and
        both cmc nodes; true gmin stepping then converges, and the
        characterised gain is 66.15 dB again.
+   * - The suppression row read 4.9 dB on one mismatch sample with 1 uA
+       applied
+     - The applied offset (about 3.3 mV) nearly cancelled that sample's own
+       offset of the opposite sign, and the chopped residual (tens of uV,
+       set mostly outside the chopper) does not shrink with it.
+     - 5 uA (about 16.8 mV), twice the largest offset of the ten samples:
+       36.6 to 45.9 dB at 61f9655.

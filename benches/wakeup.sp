@@ -1,4 +1,4 @@
-biesd2 wake-up: clock starting as pd falls, then pd falling just after a counted edge
+biesd2 wake-up: clock starting as pd falls, then pd falling just after and just before a falling clock edge
 .param chop=0
 .include $ROOT/analog/modulator.spice
 
@@ -16,11 +16,13 @@ rinp ip vinp 1k
 vinn in 0 0.8
 rinn in vinn 1k
 
-* first wake at 0.5 us with the clock starting then; the clock runs on through a
-* second power-down, and pd falls again 10 ns after the falling edge at 14.75 us
+* first wake at 0.5 us with the clock starting then. The clock runs on through two more
+* power-downs: pd falls 10 ns after the falling edge at 14.75 us, the longest wait for the
+* reset sequence, and 2 ns before the one at 28.75 us, the shortest.
 vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 248n 500n)
 rclk clks clk 50
-vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 11u 0 11.002u {vdd} 14.76u {vdd} 14.762u 0)
+vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 11u 0 11.002u {vdd} 14.76u {vdd} 14.762u 0
++ 25u 0 25.002u {vdd} 28.748u {vdd} 28.75u 0)
 rpd pds pd 50
 
 * chopper off unless a row sets chop
@@ -31,7 +33,7 @@ xmod vdda vddd 0 clk pd chop vinp vinn vrefp vrefn dout doutb modulator
 cdout dout 0 20f
 cdoutb doutb 0 20f
 
-.tran 5n 25u
+.tran 5n 39u
 
 * ib1 and ib2 are read as the drain currents of the bias cell's output cascodes (xmc1, xmc2),
 * which stays a schematic. Each tail current is read on a replica of the ota's tail device,

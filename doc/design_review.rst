@@ -359,3 +359,9 @@ exercises the case. Where that bench is not yet met, the item stands in
      - minor
      - The comment gives the measured resistances and share.
      - ``noise`` at every corner.
+   * - 32
+     - ``pd`` 2 ns before a falling clock edge ended ``cmfbrst`` 253 ns
+       later, before OTA1's bias settled: 3.96 us at ss_cold.
+     - blocks wakeup
+     - The preset ends at the third clock edge after ``pd``.
+     - ``wakeup``, third wake, every corner and sample.

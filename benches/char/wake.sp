@@ -15,14 +15,14 @@ rinp ip vinp 1k
 vinn in 0 0.8
 rinn in vinn 1k
 
-* pd falls at 0.2 us as the clock starts
+* pd falls 2 ns after the rising clock edge at 0.2 us, the phase that keeps the CMFB preset longest
 vclk clk 0 pulse(0 {vdd} 0.2u 2n 2n 248n 500n)
-vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
+vpd pd 0 pwl(0 {vdd} 0.202u {vdd} 0.204u 0)
 
-* Phases follow the clock generator once pd has fallen, with phase 2 from the first falling
-* clock edge (0.45 us), phase 1 from the next rising one, 5 ns of non-overlap and delayed
-* phases 3 ns late. cmfbrst ends at 0.7 us and rst at 1.2 us. The decision alternates, as
-* at mid-scale.
+* Phases follow the clock generator: phase 2 from the first falling clock edge after pd (0.45 us)
+* and phase 1 from the next rising one, with 5 ns of non-overlap and delayed phases 3 ns late.
+* cmfbrst ends at the third edge after pd (0.95 us), and rst at the start of a phase 1 (1.2 us).
+* The decision alternates, as at mid-scale.
 vph1 ph1 0 pulse(0 {vdd} 0.706u 0.5n 0.5n 244.5n 500n)
 vph1b ph1b 0 pulse({vdd} 0 0.706u 0.5n 0.5n 244.5n 500n)
 vph1d ph1d 0 pulse(0 {vdd} 0.706u 0.5n 0.5n 247.5n 500n)
@@ -35,8 +35,8 @@ vdacp dacp 0 pulse(0 {vdd} 0.456u 0.5n 0.5n 247.5n 1u)
 vdacpb dacpb 0 pulse({vdd} 0 0.456u 0.5n 0.5n 247.5n 1u)
 vdacn dacn 0 pulse(0 {vdd} 0.956u 0.5n 0.5n 247.5n 1u)
 vdacnb dacnb 0 pulse({vdd} 0 0.956u 0.5n 0.5n 247.5n 1u)
-vcmfbrst cmfbrst 0 pwl(0 {vdd} 0.701u {vdd} 0.7015u 0)
-vcmfbrstb cmfbrstb 0 pwl(0 0 0.701u 0 0.7015u {vdd})
+vcmfbrst cmfbrst 0 pwl(0 {vdd} 0.951u {vdd} 0.9515u 0)
+vcmfbrstb cmfbrstb 0 pwl(0 0 0.951u 0 0.9515u {vdd})
 vrst rst 0 pwl(0 {vdd} 1.201u {vdd} 1.2015u 0)
 vrstb rstb 0 pwl(0 0 1.201u 0 1.2015u {vdd})
 vswap swap 0 0

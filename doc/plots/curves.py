@@ -28,7 +28,7 @@ def spectrum_plot(path, axes):
 def wakeup_plot(path, axes):
     waves = wave.read(path)
     time = waves["time"] * 1e6
-    fall = wave.crossings(waves["time"], wave.column(waves, "pd"), 0.9, rising=False)[-1] * 1e6
+    fall = wave.crossings(waves["time"], wave.column(waves, "pd"), 0.9, rising=False)[0] * 1e6
     for name in ("y1cm", "y2cm", "s1cm", "s2cm"):
         axes.plot(time - fall, wave.column(waves, name), label=name, linewidth=0.8)
     axes.set_xlim(-0.5, 6)

@@ -108,7 +108,7 @@ power-down current              at most 1 uA    extracted ota1 and sc1, other bl
 model against transistors       at most 2 %FS   256-cycle mean at three DC inputs
 =============================== =============== ==================================================
 
-Main figures from the clean-clone CI run at commit dbd2d10 (``.ci/run``, that is
+Main figures from the clean-clone CI run at commit d772e0a (``.ci/run``, that is
 ``signoff run signoff/biesd2.toml``), worst over each corner's inputs. Rows
 marked extracted come from the extracted ota1 and sc1 with the other blocks'
 schematics:
@@ -116,29 +116,28 @@ schematics:
 =============================== ======== ======== ======== ======== ======== ===========
 Characteristic                  tt       ss_cold  ss_hot   ff_cold  ff_hot   From
 =============================== ======== ======== ======== ======== ======== ===========
-SNDR, -6 dBFS (dB)              81.4     82.0     82.2     81.9     82.4     model
-wake-up (us)                    0.94     0.94     0.94     1.44     1.2      extracted
-settling to 0.1% (ns)           88.1     140.0    126.3    80.1     74.8     extracted
-OTA1 phase margin (deg)         86.0     87.1     87.1     85.0     85.2     extracted
+SNDR, -6 dBFS (dB)              81.4     80.7     82.5     82.3     81.6     model
+wake-up (us)                    1.2      1.2      1.2      1.2      1.2      extracted
+settling to 0.1% (ns)           105.3    145.0    131.2    85.1     78.7     extracted
+OTA1 phase margin (deg)         85.6     86.4     86.4     84.9     84.9     extracted
 DC transfer error (%FS)         0.47     0.47     0.47     0.47     0.47     extracted
-model against transistors (%FS) 0.78     0.78     0.78     0.00     0.00     both
-in-band noise, estimate (uV)    18.6     17.2     19.8     17.2     20.1     extracted
+model against transistors (%FS) 0.00     0.78     0.78     0.00     0.00     both
+in-band noise, estimate (uV)    18.7     17.2     19.9     17.2     20.1     extracted
 =============================== ======== ======== ======== ======== ======== ===========
 
 At tt the active supply current is 166 uA, and with the clock stopped and
-``pd`` high the analog blocks draw 0.016 uA at ff_hot. Over ten mismatch
-samples at tt the model gives 81.1 to 82.5 dB and the wake-up 0.94 to 1.44 us.
+``pd`` high the analog blocks draw 0.017 uA at ff_hot. Over ten mismatch
+samples at tt the model gives 80.6 to 82.2 dB and the wake-up 1.2 to 1.44 us.
 No decision of the comparator went against the sign of its input (|y2| above
 10 mV) in any dc run. The table after the next paragraph holds every row of
 the sign-off configuration at every corner from the same run, with its source.
 
-The characterised block parameters at tt (``signoff sim signoff/biesd2.toml
-model --corner tt`` in ``make plots`` at fd529db): OTA1 65.8 dB gain, 11.0 ns settling time
-constant, 14.8 V/us slew and 0.79 V differential swing; OTA2 66.7 dB, 6.2 ns,
-45.4 V/us and 0.79 V; input-referred in-band noise 15.7 uV white and 10.0 uV
-1/f; comparator offset 0.003 mV without mismatch (-5.2 to 2.2 mV over the ten
-samples, from an earlier run) and 1.41 ns decision time; wake-up 0.7 us. That run's
-model gives 81.4 dB.
+The characterised block parameters at tt, from the model bench of the same
+run: OTA1 65.8 dB gain, 11.6 ns settling time constant, 13.9 V/us slew and
+0.79 V differential swing; OTA2 66.7 dB, 6.2 ns, 45.4 V/us and 0.79 V;
+input-referred in-band noise 15.8 uV white and 10.0 uV 1/f; comparator offset
+0.003 mV without mismatch (-5.2 to 2.2 mV over the ten samples) and 1.41 ns
+decision time; wake-up 1.2 us. That run's model gives 81.4 dB.
 
 .. include:: characteristics.rst
 
@@ -147,31 +146,39 @@ Power-down and wake-up
 
 While ``pd`` is high every phase is low, the bias and both OTAs are clamped
 off, and ``rst``, ``cmfbrst`` and ``latchrst`` are high. The clock may be
-stopped. When ``pd`` falls the clock generator synchronises on the next falling
-clock edge; ``cmfbrst`` falls at the following rising edge, about 7 ns before
-phase 1 begins, and ``rst`` one cycle later, at the start of a phase 1. The
-comparator's latch holds q = 1 through the first decision after that, so the
-first counted bit is always 1, as in the model. The sequence is held in static
-stages that stop switching once set and that ``pd`` clears without a clock.
+stopped. When ``pd`` falls the phases start at the next falling clock edge.
+``cmfbrst`` falls at the third clock edge after ``pd``, 500 to 750 ns later
+whatever the phase of ``pd``, once both OTAs' bias nodes and replica biases
+have left their power-down clamps, and ``rst`` falls at the start of the second
+phase 1. The comparator's latch holds q = 1 through the first decision after
+that, so the first counted bit is always 1, as in the model. The sequence is
+held in static stages that stop switching once set and that ``pd`` clears
+without a clock.
 
 During ``rst`` the summing nodes are tied to vrefn and each integrator's outputs
 are shorted, so the integrating capacitors carry their working common-mode
 charge; the CMFB capacitors sit on their steady references and cmc on a
 replica bias. The wake-up time is counted from ``pd`` falling until both bias
 currents, both tail currents and both output common modes stay within 1% of
-their steady values, read once a cycle. Under mismatch the replica's cmc can be
-some 20 mV off what the output branches need, and the release moves OTA1's
-output common mode as far again; OTA1's CMFB refresh capacitors are three times
-the sense half, so each phase 1 leaves a quarter of that error. Over ten
-mismatch samples at tt the wake-up is 0.94 to 1.44 us (``signoff sim
-signoff/biesd2.toml wakeup --corner tt --samples 10`` at 2a13414), one clock
-cycle inside the 2 us limit.
+their steady values, read once a cycle, 200 ns after each rising clock edge.
+While the preset holds, the output common modes run open loop and drift far
+from their working level; once the CMFB takes over they settle within a phase.
+The slowest phase of ``pd`` is just after a rising clock edge, where the preset
+ends at a falling edge 750 ns later and the next reading comes 450 ns after
+that: 1.2 us at every corner (CI run at d772e0a). With ``pd`` 2 ns before a
+falling edge, the shortest preset (500 ns), the wake-up is 0.955 us.
+
+Under mismatch the replica's cmc can be some 20 mV off what the output branches
+need, and the release moves OTA1's output common mode as far again; OTA1's
+CMFB refresh capacitors are three times the sense half, so each phase 1 leaves
+a quarter of that error. Over ten mismatch samples at tt the wake-up is 1.2 to
+1.44 us in the same run.
 
 .. image:: wakeup_tt.png
 
-The curve is the second wake-up of the ``wakeup`` bench at tt (``pd`` falls just
-after a counted clock edge), from ``make plots`` at fd529db; ``ib1`` is on the
-right-hand scale.
+The curve is the first wake-up of the ``wakeup`` bench at tt from the same run,
+the slowest of its three: the clock starts as ``pd`` falls, and the preset ends
+at a falling edge 750 ns later. ``ib1`` is on the right-hand scale.
 
 Decimator
 ---------
@@ -227,12 +234,13 @@ Curves
 .. image:: spectrum_model_tt.png
 
 Output spectrum of the model at tt, 65,536 counted cycles of a -6 dBFS tone at
-2.411 kHz (Blackman-Harris window), from ``make plots`` at fd529db.
+2.411 kHz (Blackman-Harris window), from the model bench of the CI run at
+d772e0a (81.4 dB).
 
 .. image:: settling_ss_cold.png
 
-Largest step of the first integrator, extracted, at ss_cold, from ``make
-plots`` at fd529db (140.0 ns to 0.1%).
+Largest step of the first integrator, extracted, at ss_cold, from the
+``integrator1`` configuration of the CI run at d772e0a (145.0 ns to 0.1%).
 
 Transistor tone
 ---------------
@@ -292,30 +300,29 @@ through ``latchrst``, and the first toggle comes in the cycle after the
 comparator preset is released. With ``chop`` low the switches rest straight,
 and phase 1 waits for the replica in both modes, so the timing is the same.
 
-The figures of the chopped mode, each from the run named beside it. Runs
-marked 61f9655 or f1104d8 used the circuit of those commits with ota1 and sc1
-extracted, unless said; the clocks bench is a schematic.
+The figures of the chopped mode, from the clean-clone CI run at d772e0a, with
+ota1 and sc1 extracted; the clocks bench is a schematic:
 
-=============================== ============== ========================== ===========================================
-Row                             Limit          Figure                     Run
-=============================== ============== ========================== ===========================================
-chop_suppression_db, 10 samples at least 20 dB 36.6 to 45.9 dB            ``signoff sim ... chop --samples 10``, tt, 61f9655
-chop_order                      at least 0 ns  0.80 to 1.67 ns            clocks at the five corners, schematic, 61f9655
-chop_lead                       at least 0 ns  0.87 to 2.67 ns            clocks at the five corners, schematic, 61f9655
-chop_settling                   at most 0.3%   0.029 to 0.094%            chopsettle at the five corners, f1104d8
-wakeup_chopped                  at most 2 us   0.94 us                    wakeup at tt and ff_cold, 61f9655
-function_chopped                at most 2 %FS  0.31 %FS at tt             dc at tt, 0.05 FS, fa69cdf
-decision_errors_chopped         0              0 at tt                    same
-agreement_chopped               at most 2 %FS  0.78 %FS at tt             same
-sndr_chopped                    at least 76 dB 81.54 to 83.43 dB          model, five corners, fa69cdf (tt) and 8aad0f4
-sndr_chopped_stretch            at least 82 dB missed at ff_hot (81.54)    same
-=============================== ============== ========================== ===========================================
+=============================== ============== ==========================================
+Row                             Limit          Figure
+=============================== ============== ==========================================
+chop_suppression_db, 10 samples at least 20 dB 37.1 to 46.1 dB at tt
+chop_order                      at least 0 ns  0.80 to 1.67 ns over the corners
+chop_lead                       at least 0 ns  0.86 to 2.66 ns over the corners
+chop_settling                   at most 0.3%   0.029 to 0.095% over the corners
+wakeup_chopped                  at most 2 us   1.2 us at every corner
+function_chopped                at most 2 %FS  0.31 to 0.47 %FS at tt, ss_cold and ff_hot
+decision_errors_chopped         0              0 at tt, ss_cold and ff_hot
+agreement_chopped               at most 2 %FS  0 to 0.78 %FS at tt, ss_cold and ff_hot
+sndr_chopped                    at least 76 dB 81.89 to 82.98 dB over the corners (model)
+sndr_chopped_stretch            at least 82 dB missed at ss_hot (81.89 dB), met elsewhere
+=============================== ============== ==========================================
 
 The suppression bench reads OTA1's offset from the first integrator's drift
 over 16 cycles in each mode of one mismatch sample, with 5 uA applied at a
 folding node (about 16.8 mV at OTA1's input) beside the sample's own offset.
-Over the ten samples the unchopped offset was 8.4 to 25.4 mV and the chopped
-residual 110 to 308 uV. A residual of this size is left whatever OTA1's offset:
+Over the ten samples of the CI run at d772e0a the unchopped offset was 8.4 to
+25.4 mV and the chopped residual 107 to 288 uV. A residual of this size is left whatever OTA1's offset:
 on the extracted cells at tt without mismatch it is 102 uV against an
 unchopped offset of -21 uV, and most of it comes with sc1's extraction (58 uV
 with sc1 extracted and ota1 a schematic, 9 uV the other way round). The
@@ -323,8 +330,8 @@ charge that each toggle's switches leave on the summing nodes divides between
 the two sides as their capacitances do, so a difference in the summing-node
 wiring leaves a charge of one sign at both toggles of a cycle pair.
 
-The noise estimate from .noise (``noise`` bench at the five corners,
-f1104d8) gives 13.8 to 17.5 uV in the band in chopped mode against 17.2 to
+The noise estimate from .noise (``noise`` bench at the five corners in the
+same run) gives 13.8 to 17.5 uV in the band in chopped mode against 17.2 to
 20.1 uV unchopped: OTA1's in-band 1/f part (9.7 to 10.3 uV) is taken out, its
 1/f part in the band below fs/2 (0.58 to 0.61 uV) counted in its place, and
 the chopper switches' thermal noise is in both. The model scales its 1/f part
@@ -349,10 +356,9 @@ Pending
 ``signoff/pending`` lists what is not yet done, each with its reason, and CI
 prints it. Every row of the specification is met at every corner in the run
 above. The stretch rows are printed and gate nothing: 82 dB SNDR is missed at
-tt (81.4 dB), ss_cold (81.96 dB) and ff_cold (81.9 dB), and the 1 us wake-up at
-ff_cold (1.44 us) and ff_hot (1.2 us). The whole CI run takes 44 minutes and
-255 CPU-minutes against 30 minutes and 170 CPU-minutes, and a 256-cycle
-transistor deck 700 to 900 CPU-seconds against 300 (see the README's CPU
-section). The chopped mode's rows ran outside CI at the corners named in the
-Chopped mode section only; the clean-clone run that judges them all had not
-finished. The offset table's chopped column holds two of its ten samples. The programmable oversampling ratio is not built.
+tt (81.4 dB), ss_cold (80.7 dB) and ff_hot (81.6 dB), 82 dB in chopped mode at
+ss_hot (81.89 dB), and the 1 us wake-up at every corner (1.2 us). The whole CI
+run takes 45 minutes and 286 CPU-minutes against 30 minutes and 170
+CPU-minutes, and a 256-cycle transistor deck 417 to 544 CPU-seconds against
+300 (see the README's CPU section). The offset table's chopped column holds
+two of its ten samples. The programmable oversampling ratio is not built.

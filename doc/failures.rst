@@ -331,20 +331,21 @@ Each failure met while designing biesd2, with its cause and the fix.
        set mostly outside the chopper) does not shrink with it.
      - 5 uA (about 16.8 mV), twice the largest offset of the ten samples:
        36.6 to 45.9 dB at 61f9655.
-   * - The wake-up took up to 3.96 us at ss_cold and 2.45 us at tt where
-       ``pd`` fell just before a falling clock edge
+   * - The wake-up took 3.96 us at ss_cold where ``pd`` fell 2 ns before a
+       falling clock edge (wakeup bench at 07c68c6, on the circuit of
+       298fe47)
      - The reset sequence counted from the first falling edge after ``pd``,
-       so the CMFB preset could end 253 ns after ``pd``. OTA1's bias nodes
-       and replica, clamped to the rails in power-down, were still far off
-       (vb 1.177 V against 0.435 V at ss_cold), and the CMFB was released
-       with that error on its capacitors. The bench's two wakes put ``pd``
+       so the CMFB preset could end 253 ns after ``pd``, before OTA1's bias
+       nodes and replica had settled from their power-down clamps, and the
+       CMFB was released with that error on its capacitors. The bench's two wakes put ``pd``
        250 and 490 ns before that edge, so it never showed.
      - The preset ends at the third clock edge after ``pd``, 500 to 750 ns
        later, from a second chain of stages that starts on the low clock
        level; ``rst`` keeps its edge. The wakeup bench has a third wake with
        ``pd`` 2 ns before a falling edge.
    * - Starting the phases at the release of the preset, where that is a
-       falling edge, took the wake-up at tt to 1.7 us
+       falling edge, took the wake-up at tt to 1.7 us (wakeup bench on that
+       variant, which was not committed)
      - No phase ran under the preset, so the CMFB refresh capacitors met vb
        first in the phase 2 that began with the release, with the charge
        they had kept through power-down. y1's common mode settled 4% high
@@ -352,4 +353,5 @@ Each failure met while designing biesd2, with its cause and the fix.
        cause was not isolated further.
      - The phases start at the first falling edge after ``pd`` as before, so
        where the preset ends on a falling edge one phase 1 runs under it and
-       the refresh capacitors follow vb from the start: 1.2 us at tt.
+       the refresh capacitors follow vb from the start: 1.2 us at tt (CI run
+       at d772e0a).

@@ -49,7 +49,7 @@ across the outputs narrow the differential noise bandwidth.
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone at commit dbd2d10 with
+The figures below come from `.ci/run` in a clean clone at commit d772e0a with
 the specification beside it and an empty HOME (`signoff run` on
 `signoff/biesd2.toml` and `signoff/integrator1.toml`, five corners: tt; ss and
 ff at -40 C and 85 C, 1.62 V and 1.98 V). ota1 and sc1 were simulated from
@@ -59,82 +59,81 @@ parameters characterised at each corner. The worst value over the corners is
 given; `doc/characteristics.rst` has every row at every corner, with its
 source, generated from the same run.
 
-That run ended `SIGNOFF PASS` for both configurations and `.ci/run` exited 0
-after 44 minutes: 117 pytest tests passed, the layout was built, every row of
-the specification and of the project was met at every corner, and every
-planted fault was caught.
+That run ended `SIGNOFF PASS` for both configurations: 161 pytest tests
+passed, the layout was built, every row of the specification and of the
+project was met at every corner, and every planted fault was caught. signoff
+noted that the held-phase benches `loop1` and `loop2` reached their operating
+point at ss_cold only through ngspice's transient fallback, three times each,
+as they also do on the circuit of 298fe47 with the same phase margins.
 
-| Row | Limit | Worst | Where | Status | Run |
-|---|---|---|---|---|---|
-| sndr (model) | at least 76 dB | 81.37 dB | tt | met | CI dbd2d10 |
-| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 81.06 dB | tt | met | CI dbd2d10 |
-| sndr_stretch (model) | at least 82 dB | 81.37 dB | tt | missed (stretch) at tt, ss_cold, ff_cold; met at ss_hot, ff_hot | CI dbd2d10 |
-| agreement, model against transistors | at most 2 %FS | 0.78 %FS | tt, ss_cold, ss_hot | met | CI dbd2d10 |
-| function_tt | at most 2 %FS | 0.47 %FS | tt | met | CI dbd2d10 |
-| function | at most 2 %FS | 0.47 %FS | every corner | met | CI dbd2d10 |
-| decision_errors | at most 0 | 0 | every corner and input | met | CI dbd2d10 |
-| wakeup, wakeup_running_clock | at most 2 us | 1.44 us | ff_cold | met | CI dbd2d10 |
-| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt | met | CI dbd2d10 |
-| wakeup_mismatch_margin, 10 seeds at tt | at most 1.5 us | 1.44 us | tt | met | CI dbd2d10 |
-| wakeup_stretch | at most 1 us | 1.44 us | ff_cold | missed (stretch) at ff_cold and ff_hot, met elsewhere | CI dbd2d10 |
-| settling, extracted ota1 and sc1 | at most 200 ns | 140.0 ns | ss_cold | met | CI dbd2d10 |
-| settling_low_cm, input CM 0.7 V | at most 200 ns | 141.0 ns | ss_cold | met | CI dbd2d10 |
-| phase_margin, extracted ota1 and sc1 | at least 60 deg | 85.0 deg | ff_cold | met | CI dbd2d10 |
-| phase_margin_hold | at least 60 deg | 82.5 deg | ff_cold | met | CI dbd2d10 |
-| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met | CI dbd2d10 |
-| cmfb1_margin / cmfb2_margin | at least 45 deg | 75.4 / 69.6 deg | ss_hot / ss_cold | met | CI dbd2d10 |
-| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met | CI dbd2d10 |
-| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) | CI dbd2d10 |
-| noise_share | at most 10 % | 9.0 % | ss_hot | met | CI dbd2d10 |
-| active_current | at most 500 uA | 166 uA | tt | met | CI dbd2d10 |
-| powerdown_current | at most 1 uA | 0.016 uA | ff_hot | met | CI dbd2d10 |
-| startup | at most 2 us | 0 us | every corner | met | CI dbd2d10 |
-| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 9.87 / 0.59 ns | ss_hot / ff_cold | met | CI dbd2d10 |
-| delayed_phase_min / max | 2 to 5 ns | 2.76 / 4.21 ns | ff_cold / ss_hot | met | CI dbd2d10 |
-| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met | CI dbd2d10 |
-| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met | CI dbd2d10 |
-| flow_violations | 0 | 0 | | met | CI dbd2d10 |
-| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met | CI dbd2d10 |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| sndr (model) | at least 76 dB | 80.68 dB | ss_cold | met |
+| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 80.59 dB | tt | met |
+| sndr_stretch (model) | at least 82 dB | 80.68 dB | ss_cold | missed (stretch) at tt, ss_cold, ff_hot; met at ss_hot, ff_cold |
+| agreement, model against transistors | at most 2 %FS | 0.78 %FS | ss_cold, ss_hot | met |
+| function_tt | at most 2 %FS | 0.47 %FS | tt | met |
+| function | at most 2 %FS | 0.47 %FS | every corner | met |
+| decision_errors | at most 0 | 0 | every corner and input | met |
+| wakeup, three phases of pd | at most 2 us | 1.2 us | every corner | met |
+| wakeup_running_clock, pd just after a falling edge | at most 2 us | 0.94 us | every corner | met |
+| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt | met |
+| wakeup_mismatch_margin, 10 seeds at tt | at most 1.5 us | 1.44 us | tt | met |
+| wakeup_stretch | at most 1 us | 1.2 us | every corner | missed (stretch) at every corner |
+| settling, extracted ota1 and sc1 | at most 200 ns | 145.0 ns | ss_cold | met |
+| settling_low_cm, input CM 0.7 V | at most 200 ns | 146.2 ns | ss_cold | met |
+| phase_margin, extracted ota1 and sc1 | at least 60 deg | 84.9 deg | ff_hot | met |
+| phase_margin_hold | at least 60 deg | 82.6 deg | ff_hot | met |
+| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met |
+| cmfb1_margin / cmfb2_margin | at least 45 deg | 75.6 / 69.6 deg | ss_hot / ss_cold | met |
+| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met |
+| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) |
+| noise_share | at most 10 % | 8.9 % | ss_hot | met |
+| active_current | at most 500 uA | 166 uA | tt | met |
+| powerdown_current | at most 1 uA | 0.017 uA | ff_hot | met |
+| startup | at most 2 us | 0 us | every corner | met |
+| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 10.84 / 0.83 ns | ss_hot / ff_cold | met |
+| delayed_phase_min / max | 2 to 5 ns | 2.76 / 4.22 ns | ff_cold / ss_hot | met |
+| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met |
+| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met |
+| flow_violations | 0 | 0 | | met |
+| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met |
 
 In the same run the planted faults were caught: the start-up branch fails
 `startup` (20 us at tt), OTA2's cascodes on the wrong bias take the model to
 36.3 to 36.8 dB at every corner and fail `sndr`, the dropped comb delay fails
-`decimator_bench` (5,287 failures), and the unwired Ci1 unit is refused by LVS
-in `integrator1`. Against the run at 2ec176c, the clock generator of 95
-transistors (192 before) and OTA1's larger CMFB refresh capacitors moved the
-wake-up rows (wakeup_mismatch from 1.94 to 1.44 us), the clock rows and the
-model figures, whose characterised wake-up time is now 0.7 us at tt instead of
-1.2 us: sndr at tt 81.37 dB against 81.7 dB, at ff_hot 82.38 dB against
-81.56 dB. `doc/crossed.rst` has the crossed corners from `make crossed` at a75c7f7 (the
-circuit of dbd2d10): every row met at the eight crossings.
+`decimator_bench` (5,287 failures), the chopper whose next state is wired from
+its own output fails `chop_suppression_db` (about 0 dB on every sample),
+and the unwired Ci1 unit is refused by LVS in `integrator1`.
+
+The wakeup bench wakes the modulator three times: with the clock starting as
+`pd` falls, and with the clock running and `pd` falling 10 ns after and 2 ns
+before a falling clock edge. The third is the shortest wait for the end of the
+CMFB preset (500 ns) and wakes in 0.955 us at every corner; the first, in
+which the preset ends at a falling edge 750 ns after `pd`, sets the figure.
+`doc/crossed.rst` has the crossed corners from `make crossed` at a75c7f7 (the
+circuit of dbd2d10, before the chopper and the present reset sequence): every
+row met at the eight crossings.
 
 ### Chopped mode
 
-The chopped first integrator (`chop` high) was added at 61f9655 and f1104d8,
-after the run above. Its rows, from the runs named (ota1 and sc1 extracted
-unless said):
+The chopped first integrator (`chop` high) has its own rows, from the same run
+(ota1 and sc1 extracted, the clocks bench a schematic):
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| chop_suppression_db, 10 samples at tt | at least 20 dB | 36.6 to 45.9 dB | chop, 61f9655 |
-| chop_order | at least 0 ns | 0.80 to 1.67 ns | clocks, five corners, schematic |
-| chop_lead | at least 0 ns | 0.87 to 2.67 ns | clocks, five corners, schematic |
-| chop_settling | at most 0.3 % | 0.029 to 0.094 % | chopsettle, five corners, f1104d8 |
-| wakeup_chopped | at most 2 us | 0.94 us | wakeup at tt and ff_cold, 61f9655 |
-| sndr_chopped | at least 76 dB | 81.54 dB (ff_hot) to 83.43 dB (ff_cold) | model at tt (fa69cdf) and the other four corners (8aad0f4) |
-| sndr_chopped_stretch | at least 82 dB | missed at ff_hot (81.54 dB), met at the other corners | same |
-| function_chopped, decision_errors_chopped, agreement_chopped | 2 %FS, 0, 2 %FS | 0.31 %FS, 0, 0.78 %FS at tt (855 CPU-s for the transistor deck); ss_cold and ff_hot not yet run on this circuit | dc at tt, 0.05 FS, fa69cdf |
+| Row | Limit | Figure |
+|---|---|---|
+| chop_suppression_db, 10 samples at tt | at least 20 dB | 37.1 to 46.1 dB |
+| chop_order | at least 0 ns | 0.80 to 1.67 ns over the corners |
+| chop_lead | at least 0 ns | 0.86 to 2.66 ns over the corners |
+| chop_settling | at most 0.3 % | 0.029 to 0.095 % over the corners |
+| wakeup_chopped | at most 2 us | 1.2 us at every corner |
+| sndr_chopped | at least 76 dB | 81.89 dB (ss_hot) to 82.98 dB (ss_cold) |
+| sndr_chopped_stretch | at least 82 dB | missed at ss_hot (81.89 dB), met at the other corners |
+| function_chopped, decision_errors_chopped, agreement_chopped, at 0.05 FS | 2 %FS, 0, 2 %FS | at most 0.47 %FS, 0, at most 0.78 %FS at tt, ss_cold and ff_hot |
 
-The in-band noise in chopped mode, an estimate from .noise, is 13.8 to
-17.5 uV over the corners against 17.2 to 20.1 uV unchopped (noise bench,
-f1104d8). With `chop` low the rows of the run above were re-run at 61f9655 and
-f1104d8 as follows: settling 145.1 ns at ss_cold (140.0 before, OTA1 redrawn
-with the switches), phase margin 84.9 deg at ff_hot, OTA2's 87.4 deg, wake-up
-0.94 us at every corner (1.44 us before), active current 166.2 uA at tt,
-power-down 0.016 uA at ff_hot, in-band noise 20.1 uV at ff_hot, and the model's
-SNDR 80.7 dB at ss_cold to 82.5 dB at ss_hot. The clean-clone `.ci/run` at
-f1104d8, which judges every row at once, had not finished when this was
-written (see the closing paragraph of the CPU section).
+The in-band noise in chopped mode, an estimate from .noise printed by the
+noise bench of the same run, is 13.8 to 17.5 uV over the corners against 17.2
+to 20.1 uV unchopped.
 
 ### CPU time
 
@@ -143,43 +142,25 @@ The dc bench prints ngspice's own account of its transistor deck
 (`transistor_cpu_s`, the analysis CPU-seconds from `rusage`, with the accepted
 and rejected time points and the Newton iterations); it is a measurement of
 the machine and gets no row. The three figures against the plan, from the
-clean-clone run at dbd2d10, which shared the machine's eight cores with the two
-transistor tone runs of `make spectrum`:
+clean-clone run at d772e0a (`/usr/bin/time -v .ci/run`, the machine otherwise
+nearly idle):
 
-| Figure | Plan | dbd2d10 | Status |
+| Figure | Plan | d772e0a | Status |
 |---|---|---|---|
-| 256-cycle dc transistor deck (264 simulated cycles) | at most 300 CPU-s | 699 to 908 CPU-s over the 15 runs | missed |
-| whole `.ci/run` on 8 cores | at most 30 min | 44 min | missed |
-| summed CPU of `.ci/run` (user and system of `time .ci/run`) | at most 170 CPU-min | 255 CPU-min | missed |
+| 256-cycle dc transistor deck (264 simulated cycles) | at most 300 CPU-s | 417 to 544 CPU-s over the 18 runs (15 unchopped, 3 chopped) | missed |
+| whole `.ci/run` on 8 cores | at most 30 min | 45 min | missed |
+| summed CPU of `.ci/run` (user and system) | at most 170 CPU-min | 286 CPU-min | missed |
 
+The run holds every chopped row, the wakeup bench's third wake (39 us
+transients against 25 us before) and four faults on the models configuration.
 The CPU-seconds of this machine depend on its load. The ff_hot deck at
-0.55 FS took 711 CPU-seconds inside that run (ten simulations on eight cores)
-and 321 CPU-seconds when run again alone beside the two tone runs, with the
-same 39,831 accepted time points and the same bitstream. The deck's own
-figure therefore sits near the plan's 300 CPU-seconds on a quiet machine and at
-more than twice that in a full CI run. At 255 CPU-minutes the summed CPU would
-take over two hours on two cores, past the 120-minute limit of a change; on
-two cores the load is lighter, so the figure there would be lower, but no run
-on two cores was made. The three figures stay listed as `cpu_time` in
-`signoff/pending`.
-
-The chopped mode adds these runs to a whole CI run. CPU-seconds are ngspice's
-own (`rusage all`), taken under loads of 12 to 20 simulations on the eight
-cores, so on a quiet machine they would be about half:
-
-| Run | Count in CI | CPU each | Source |
-|---|---|---|---|
-| chop (two 12 us transients of the first integrator) | 10 samples, and 10 again for the fault `chop_no_toggle` | 197 to 258 CPU-s | `signoff sim ... chop --samples 10` at 61f9655 |
-| chopsettle (two 6 us transients) | 5 corners | 452 to 517 CPU-s | `signoff sim ... chopsettle` at f1104d8 |
-| dc, chopped, 0.05 FS | 3 corners | 1,400 to 2,250 CPU-s (the dc deck under the same load) | `make offsets` at 61f9655 |
-| wakeup, chopped | 5 corners | as the unchopped wakeup deck (no `rusage` in it) | |
-| model, chopped (characterisation, two chop transients, 65,536 cycles) | 5 corners | the unchopped model bench and two chop transients | |
-
-Summed, these are about 200 to 250 CPU-minutes on top of the 255 of the run at
-dbd2d10, so a whole CI run after this change is about 450 to 500
-CPU-minutes against the plan's 170: a miss, recorded under `cpu_time` in
-`signoff/pending`. The clean-clone run at f1104d8 that is to measure it was
-still running when this was written.
+0.55 FS took 711 CPU-seconds inside the run at dbd2d10 (ten simulations on
+eight cores) and 321 CPU-seconds when run again alone beside the two tone
+runs, with the same 39,831 accepted time points and the same bitstream, so the
+deck's own figure sits near the plan's 300 CPU-seconds on a quiet machine. At
+286 CPU-minutes the summed CPU would take well over two hours on two cores,
+past the 120-minute limit of a change; no run on two cores was made. The three
+figures stay listed as `cpu_time` in `signoff/pending`.
 
 Where the time goes, from `rusage all` on the dc deck at tt and 0.05 FS, run
 side by side under the same load on the clock generator of 192 transistors
@@ -187,8 +168,9 @@ side by side under the same load on the clock generator of 192 transistors
 50,996 against 39,436 accepted time points, 18,622 against 13,614 rejected,
 332,595 against 230,159 Newton iterations, and no decision against y2 in
 either. Device evaluation is about three quarters of the analysis time; the
-deck holds 380 MOSFETs, of which OTA1 (extracted) has 104, OTA2 73, the clock
-generator 95, the bias 31, the comparator 31, sc2 26 and sc1 20.
+deck held 380 MOSFETs at 2a13414, of which OTA1 (extracted) had 104, OTA2 73,
+the clock generator 95 (165 now, with the chop phase and the present reset
+sequence), the bias 31, the comparator 31, sc2 26 and sc1 20.
 
 The time points come from the clock generator. Halving the circuit to the
 clock generator alone, with q and qb held, leaves 4,435 accepted and 1,570
@@ -272,11 +254,12 @@ one integrating unit unwired, which LVS must refuse. `make plots` draws
 ## Power-down and wake-up
 
 While `pd` is high every phase is low, the bias and both OTAs are clamped off,
-and `rst`, `cmfbrst` and `latchrst` are high. When `pd` falls, the clock
-generator synchronises on the next falling clock edge. `cmfbrst` falls at the
-following rising edge, and `rst` one cycle later, at the start of a phase 1.
-`latchrst` holds q = 1 through the first decision after that and falls in the
-following phase 2.
+and `rst`, `cmfbrst` and `latchrst` are high. When `pd` falls, the phases start
+at the next falling clock edge. `cmfbrst` falls at the third clock edge after
+`pd`, 500 to 750 ns later whatever the phase of `pd`, once both OTAs' bias
+nodes and replica biases have left their power-down clamps. `rst` falls at the
+start of the second phase 1. `latchrst` holds q = 1 through the first decision
+after that and falls in the following phase 2.
 
 | Signal | While high |
 |---|---|
@@ -284,24 +267,32 @@ following phase 2.
 | cmfbrst | CMFB sense capacitors off the outputs and preset, cmc tied to the replica bias |
 | latchrst | SR latch held at q = 1 |
 
-The sequence is a chain of six static set/clear stages, one for each half
-cycle, each set by the previous stage and a clock level and cleared by `pd`
-alone, so the chain stops switching once the sequence is over and `pd` clears
-it with the clock stopped. `cmfbrst` is set by the rising clock, about 7 ns
-before phase 1 begins, so the CMFB preset has ended when the refresh
-capacitors first meet the outputs.
+The sequence is held in ten static set/clear stages, each set by the one before
+it and a clock level and cleared by `pd` alone, so they stop switching once the
+sequence is over and `pd` clears them with the clock stopped. The end of the
+CMFB preset waits for two chains of three stages that start on opposite clock
+levels, so that one of them always counts three edges. Where the third edge is
+a rising one, `cmfbrst` falls shortly before phase 1 begins, so the preset has
+ended when the refresh capacitors meet the outputs. Where it is a falling one,
+one phase 1 has run under the preset, and the phase 2 that follows recharges
+the refresh capacitors before they meet the sense capacitors.
 
 The wake-up time counts from `pd` falling until both bias currents, both tail
 currents and both output common modes stay within 1% of their steady values,
-read once a cycle. In the slowest sample of an earlier run (1.94 us at tt)
-the cmc preset, taken from a replica bias, was 21 mV off what the mismatched
-output branches needed, and the release moved OTA1's output common mode as far
-again. OTA1's CMFB refresh capacitors are therefore three times the sense half
+read once a cycle, 200 ns after each rising clock edge. While the preset holds,
+the output common modes run open loop and drift far from their working level;
+once the CMFB takes over they settle within a phase. The slowest phase of `pd`
+is just after a rising edge: the preset then ends at a falling edge 750 ns
+later, and the next reading, 450 ns after that, is the first within 1%, so the
+wake-up is 1.2 us at every corner (CI run at d772e0a). The stretch row of 1 us
+is therefore missed at every corner.
+
+Under mismatch the cmc preset, taken from a replica bias, can be some 20 mV off
+what the output branches need, and the release moves OTA1's output common mode
+as far again. OTA1's CMFB refresh capacitors are three times the sense half
 (160 fF), so that each phase 1 leaves a quarter of the error. Over the ten
-mismatch samples at tt the wake-up is now 0.94 to 1.44 us
-(`signoff sim signoff/biesd2.toml wakeup --corner tt --samples 10` at 2a13414),
-one cycle inside the 2 us limit, which the project row
-`wakeup_mismatch_margin` (at most 1.5 us) holds.
+mismatch samples at tt the wake-up is 1.2 to 1.44 us in the same run, inside
+the project row `wakeup_mismatch_margin` (at most 1.5 us).
 
 ## Benches
 

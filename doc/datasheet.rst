@@ -358,7 +358,8 @@ prints it. Every row of the specification is met at every corner in the run
 above. The stretch rows are printed and gate nothing: 82 dB SNDR is missed at
 tt (81.4 dB), ss_cold (80.7 dB) and ff_hot (81.6 dB), 82 dB in chopped mode at
 ss_hot (81.89 dB), and the 1 us wake-up at every corner (1.2 us). The whole CI
-run takes 45 minutes and 286 CPU-minutes against 30 minutes and 170
-CPU-minutes, and a 256-cycle transistor deck 417 to 544 CPU-seconds against
-300 (see the README's CPU section). The offset table's chopped column holds
+run took 29 to 45 minutes and 171 to 286 CPU-minutes in two clean-clone runs of
+the same work, against 30 minutes and 170 CPU-minutes, and a 256-cycle
+transistor deck 243 to 544 CPU-seconds against 300 (see the README's CPU
+section). The offset table's chopped column holds
 two of its ten samples. The programmable oversampling ratio is not built.

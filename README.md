@@ -61,7 +61,9 @@ source, generated from the same run.
 
 That run ended `SIGNOFF PASS` for both configurations: 161 pytest tests
 passed, the layout was built, every row of the specification and of the
-project was met at every corner, and every planted fault was caught. signoff
+project was met at every corner, and every planted fault was caught. A second
+clean-clone run at 099e811, which changed documents alone, printed the same
+value for every row and also ended `SIGNOFF PASS` for both. signoff
 noted that the held-phase benches `loop1` and `loop2` reached their operating
 point at ss_cold only through ngspice's transient fallback, three times each,
 as they also do on the circuit of 298fe47 with the same phase margins.
@@ -141,26 +143,28 @@ Each ngspice run is one thread; signoff runs up to eight at once on 8 cores.
 The dc bench prints ngspice's own account of its transistor deck
 (`transistor_cpu_s`, the analysis CPU-seconds from `rusage`, with the accepted
 and rejected time points and the Newton iterations); it is a measurement of
-the machine and gets no row. The three figures against the plan, from the
-clean-clone run at d772e0a (`/usr/bin/time -v .ci/run`, the machine otherwise
-nearly idle):
+the machine and gets no row. The three figures against the plan, from two
+clean-clone runs (`/usr/bin/time -v .ci/run`) of the same circuit and benches,
+at d772e0a and at 099e811, which differs from it in documents alone. Both
+printed the same value for every row:
 
-| Figure | Plan | d772e0a | Status |
-|---|---|---|---|
-| 256-cycle dc transistor deck (264 simulated cycles) | at most 300 CPU-s | 417 to 544 CPU-s over the 18 runs (15 unchopped, 3 chopped) | missed |
-| whole `.ci/run` on 8 cores | at most 30 min | 45 min | missed |
-| summed CPU of `.ci/run` (user and system) | at most 170 CPU-min | 286 CPU-min | missed |
+| Figure | Plan | d772e0a | 099e811 | Status |
+|---|---|---|---|---|
+| 256-cycle dc transistor deck (264 simulated cycles) | at most 300 CPU-s | 417 to 544 CPU-s | 243 to 293 CPU-s | met in the second run only |
+| whole `.ci/run` on 8 cores | at most 30 min | 45 min | 29 min | met in the second run only |
+| summed CPU of `.ci/run` (user and system) | at most 170 CPU-min | 286 CPU-min | 171 CPU-min | missed |
 
-The run holds every chopped row, the wakeup bench's third wake (39 us
-transients against 25 us before) and four faults on the models configuration.
-The CPU-seconds of this machine depend on its load. The ff_hot deck at
-0.55 FS took 711 CPU-seconds inside the run at dbd2d10 (ten simulations on
-eight cores) and 321 CPU-seconds when run again alone beside the two tone
-runs, with the same 39,831 accepted time points and the same bitstream, so the
-deck's own figure sits near the plan's 300 CPU-seconds on a quiet machine. At
-286 CPU-minutes the summed CPU would take well over two hours on two cores,
-past the 120-minute limit of a change; no run on two cores was made. The three
-figures stay listed as `cpu_time` in `signoff/pending`.
+Each run covers the 18 dc decks (15 unchopped, 3 chopped), every chopped row,
+the wakeup bench's third wake (39 us transients against 25 us before) and four
+faults on the models configuration. The CPU-seconds of this machine depend on
+its load and state, not on the work alone: the two runs above did the same
+work, and the ff_hot deck at 0.55 FS took 711 CPU-seconds inside the run at
+dbd2d10 (ten simulations on eight cores) and 321 CPU-seconds when run again
+alone, with the same 39,831 accepted time points and the same bitstream. At
+171 to 286 CPU-minutes the summed CPU would take one and a half to two and a
+half hours on two cores, past the 120-minute limit of a change at the upper
+end; no run on two cores was made. The three figures stay listed as
+`cpu_time` in `signoff/pending`.
 
 Where the time goes, from `rusage all` on the dc deck at tt and 0.05 FS, run
 side by side under the same load on the clock generator of 192 transistors

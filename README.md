@@ -68,38 +68,38 @@ noted that the held-phase benches `loop1` and `loop2` reached their operating
 point at ss_cold only through ngspice's transient fallback, three times each,
 as they also do on the circuit of 298fe47 with the same phase margins.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| sndr (model) | at least 76 dB | 80.68 dB | ss_cold | met |
-| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 80.59 dB | tt | met |
-| sndr_stretch (model) | at least 82 dB | 80.68 dB | ss_cold | missed (stretch) at tt, ss_cold, ff_hot; met at ss_hot, ff_cold |
-| agreement, model against transistors | at most 2 %FS | 0.78 %FS | ss_cold, ss_hot | met |
-| function_tt | at most 2 %FS | 0.47 %FS | tt | met |
-| function | at most 2 %FS | 0.47 %FS | every corner | met |
-| decision_errors | at most 0 | 0 | every corner and input | met |
-| wakeup, three phases of pd | at most 2 us | 1.2 us | every corner | met |
-| wakeup_running_clock, pd just after a falling edge | at most 2 us | 0.94 us | every corner | met |
-| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt | met |
-| wakeup_mismatch_margin, 10 seeds at tt | at most 1.5 us | 1.44 us | tt | met |
-| wakeup_stretch | at most 1 us | 1.2 us | every corner | missed (stretch) at every corner |
-| settling, extracted ota1 and sc1 | at most 200 ns | 145.0 ns | ss_cold | met |
-| settling_low_cm, input CM 0.7 V | at most 200 ns | 146.2 ns | ss_cold | met |
-| phase_margin, extracted ota1 and sc1 | at least 60 deg | 84.9 deg | ff_hot | met |
-| phase_margin_hold | at least 60 deg | 82.6 deg | ff_hot | met |
-| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met |
-| cmfb1_margin / cmfb2_margin | at least 45 deg | 75.6 / 69.6 deg | ss_hot / ss_cold | met |
-| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met |
-| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) |
-| noise_share | at most 10 % | 8.9 % | ss_hot | met |
-| active_current | at most 500 uA | 166 uA | tt | met |
-| powerdown_current | at most 1 uA | 0.017 uA | ff_hot | met |
-| startup | at most 2 us | 0 us | every corner | met |
-| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 10.84 / 0.83 ns | ss_hot / ff_cold | met |
-| delayed_phase_min / max | 2 to 5 ns | 2.76 / 4.22 ns | ff_cold / ss_hot | met |
-| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met |
-| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met |
-| flow_violations | 0 | 0 | | met |
-| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met |
+| Row | Limit | Worst | Where | Status | Run |
+|---|---|---|---|---|---|
+| sndr (model) | at least 76 dB | 80.68 dB | ss_cold | met | CI d772e0a |
+| sndr_mismatch, 10 seeds at tt (model) | at least 76 dB | 80.59 dB | tt | met | CI d772e0a |
+| sndr_stretch (model) | at least 82 dB | 80.68 dB | ss_cold | missed (stretch) at tt, ss_cold, ff_hot; met at ss_hot, ff_cold | CI d772e0a |
+| agreement, model against transistors | at most 2 %FS | 0.78 %FS | ss_cold, ss_hot | met | CI d772e0a |
+| function_tt | at most 2 %FS | 0.47 %FS | tt | met | CI d772e0a |
+| function | at most 2 %FS | 0.47 %FS | every corner | met | CI d772e0a |
+| decision_errors | at most 0 | 0 | every corner and input | met | CI d772e0a |
+| wakeup, three phases of pd | at most 2 us | 1.2 us | every corner | met | CI d772e0a |
+| wakeup_running_clock, pd just after a falling edge | at most 2 us | 0.94 us | every corner | met | CI d772e0a |
+| wakeup_mismatch, 10 seeds at tt | at most 2 us | 1.44 us | tt | met | CI d772e0a |
+| wakeup_mismatch_margin, 10 seeds at tt | at most 1.5 us | 1.44 us | tt | met | CI d772e0a |
+| wakeup_stretch | at most 1 us | 1.2 us | every corner | missed (stretch) at every corner | CI d772e0a |
+| settling, extracted ota1 and sc1 | at most 200 ns | 145.0 ns | ss_cold | met | CI d772e0a |
+| settling_low_cm, input CM 0.7 V | at most 200 ns | 146.2 ns | ss_cold | met | CI d772e0a |
+| phase_margin, extracted ota1 and sc1 | at least 60 deg | 84.9 deg | ff_hot | met | CI d772e0a |
+| phase_margin_hold | at least 60 deg | 82.6 deg | ff_hot | met | CI d772e0a |
+| ota2_phase_margin / hold | at least 60 deg | 87.4 / 79.7 deg | ff_hot / ff_cold | met | CI d772e0a |
+| cmfb1_margin / cmfb2_margin | at least 45 deg | 75.6 / 69.6 deg | ss_hot / ss_cold | met | CI d772e0a |
+| noise_inband, an estimate from .noise | at most 37 uV | 20.1 uV | ff_hot | met | CI d772e0a |
+| noise_inband_stretch | at most 24 uV | 20.1 uV | ff_hot | met (stretch) | CI d772e0a |
+| noise_share | at most 10 % | 8.9 % | ss_hot | met | CI d772e0a |
+| active_current | at most 500 uA | 166 uA | tt | met | CI d772e0a |
+| powerdown_current | at most 1 uA | 0.017 uA | ff_hot | met | CI d772e0a |
+| startup | at most 2 us | 0 us | every corner | met | CI d772e0a |
+| clock_gap / clock_strict_gap | at most 15 / at least 0 ns | 10.84 / 0.83 ns | ss_hot / ff_cold | met | CI d772e0a |
+| delayed_phase_min / max | 2 to 5 ns | 2.76 / 4.22 ns | ff_cold / ss_hot | met | CI d772e0a |
+| comparator_decision / comparator_preset | at most 20 ns / 1 | 2.36 ns / 1 | ss_cold | met | CI d772e0a |
+| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0, 0 | | met | CI d772e0a |
+| flow_violations | 0 | 0 | | met | CI d772e0a |
+| flow_setup_slack / flow_hold_slack | at least 0 ns | 130.0 / 0.239 ns | slow / fast | met | CI d772e0a |
 
 In the same run the planted faults were caught: the start-up branch fails
 `startup` (20 us at tt), OTA2's cascodes on the wrong bias take the model to
@@ -122,16 +122,16 @@ row met at the eight crossings.
 The chopped first integrator (`chop` high) has its own rows, from the same run
 (ota1 and sc1 extracted, the clocks bench a schematic):
 
-| Row | Limit | Figure |
-|---|---|---|
-| chop_suppression_db, 10 samples at tt | at least 20 dB | 37.1 to 46.1 dB |
-| chop_order | at least 0 ns | 0.80 to 1.67 ns over the corners |
-| chop_lead | at least 0 ns | 0.86 to 2.66 ns over the corners |
-| chop_settling | at most 0.3 % | 0.029 to 0.095 % over the corners |
-| wakeup_chopped | at most 2 us | 1.2 us at every corner |
-| sndr_chopped | at least 76 dB | 81.89 dB (ss_hot) to 82.98 dB (ss_cold) |
-| sndr_chopped_stretch | at least 82 dB | missed at ss_hot (81.89 dB), met at the other corners |
-| function_chopped, decision_errors_chopped, agreement_chopped, at 0.05 FS | 2 %FS, 0, 2 %FS | at most 0.47 %FS, 0, at most 0.78 %FS at tt, ss_cold and ff_hot |
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| chop_suppression_db, 10 samples at tt | at least 20 dB | 37.1 to 46.1 dB | CI d772e0a |
+| chop_order | at least 0 ns | 0.80 to 1.67 ns over the corners | CI d772e0a |
+| chop_lead | at least 0 ns | 0.86 to 2.66 ns over the corners | CI d772e0a |
+| chop_settling | at most 0.3 % | 0.029 to 0.095 % over the corners | CI d772e0a |
+| wakeup_chopped | at most 2 us | 1.2 us at every corner | CI d772e0a |
+| sndr_chopped | at least 76 dB | 81.89 dB (ss_hot) to 82.98 dB (ss_cold) | CI d772e0a |
+| sndr_chopped_stretch | at least 82 dB | missed at ss_hot (81.89 dB), met at the other corners | CI d772e0a |
+| function_chopped, decision_errors_chopped, agreement_chopped, at 0.05 FS | 2 %FS, 0, 2 %FS | at most 0.47 %FS, 0, at most 0.78 %FS at tt, ss_cold and ff_hot | CI d772e0a |
 
 The in-band noise in chopped mode, an estimate from .noise printed by the
 noise bench of the same run, is 13.8 to 17.5 uV over the corners against 17.2

@@ -124,7 +124,7 @@ cw11 rtbd vss 0.3f
 
 xckb clk ckb vddd vss clockgen_inv wn=0.64 wp=1.5
 
-* reset sequence, one stage a half cycle
+* reset sequence, each stage but xcmfb a half cycle
 xsync pd ckb pd sync syncb vddd vss clockgen_stage
 xen syncb clk pd en enb vddd vss clockgen_stage
 xrise enb ckb pd rise riseb vddd vss clockgen_stage
@@ -133,8 +133,8 @@ xcount cmfbrst clk pd count countb vddd vss clockgen_stage
 * The CMFB preset ends at the third clock edge after pd falls, 500 to 750 ns later whatever pd's
 * phase, so that both otas' bias nodes and replicas have settled from their clamps. rise alone
 * comes 250 ns after pd where pd falls just before a falling edge; this second chain starts on
-* the low level, so that one of the two counts three edges. Where the third edge falls, one
-* phase 1 runs under the preset and the phase 2 after it recharges the refresh capacitors.
+* the low level, so that one of the two counts three edges. Where the third edge is a falling
+* one, one phase 1 runs under the preset and the phase 2 after it recharges the refresh capacitors.
 xlow pd clk pd low lowb vddd vss clockgen_stage
 xhigh lowb ckb pd high highb vddd vss clockgen_stage
 xfall highb clk pd fall fallb vddd vss clockgen_stage

@@ -1,4 +1,4 @@
-biesd2 wake-up: clock starting as pd falls, then pd falling just after and just before a falling clock edge
+biesd2 wake-up: clock starting just before pd falls, then pd falling just after and just before a falling clock edge
 .param chop=0
 .include $ROOT/analog/modulator.spice
 
@@ -16,12 +16,15 @@ rinp ip vinp 1k
 vinn in 0 0.8
 rinn in vinn 1k
 
-* first wake at 0.5 us with the clock starting then. The clock runs on through two more
-* power-downs: pd falls 10 ns after the falling edge at 14.75 us, the longest wait for the
-* reset sequence, and 2 ns before the one at 28.75 us, the shortest.
+* first wake with pd falling 2 ns after the clock's first rising edge at 0.5 us, where the
+* reset sequence ends the CMFB preset at a falling edge 750 ns later, the latest release. The
+* edge and pd must not coincide, or either order may win. The clock runs on through two more
+* power-downs: pd falls 10 ns after the falling edge at 14.75 us, where the preset ends at a
+* rising edge 740 ns later, and 2 ns before the one at 28.75 us, where it ends 502 ns later,
+* the earliest release.
 vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 248n 500n)
 rclk clks clk 50
-vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 11u 0 11.002u {vdd} 14.76u {vdd} 14.762u 0
+vpd pds 0 pwl(0 {vdd} 0.502u {vdd} 0.504u 0 11u 0 11.002u {vdd} 14.76u {vdd} 14.762u 0
 + 25u 0 25.002u {vdd} 28.748u {vdd} 28.75u 0)
 rpd pds pd 50
 

@@ -177,8 +177,8 @@ a quarter of that error. Over ten mismatch samples at tt the wake-up is 1.2 to
 .. image:: wakeup_tt.png
 
 The curve is the first wake-up of the ``wakeup`` bench at tt from the same run,
-the slowest of its three: the clock starts as ``pd`` falls, and the preset ends
-at a falling edge 750 ns later. ``ib1`` is on the right-hand scale.
+the slowest of its three: the clock starts with ``pd``'s fall, and the preset
+ends at a falling edge 750 ns later. ``ib1`` is on the right-hand scale.
 
 Decimator
 ---------

@@ -108,11 +108,14 @@ In the same run the planted faults were caught: the start-up branch fails
 its own output fails `chop_suppression_db` (about 0 dB on every sample),
 and the unwired Ci1 unit is refused by LVS in `integrator1`.
 
-The wakeup bench wakes the modulator three times: with the clock starting as
-`pd` falls, and with the clock running and `pd` falling 10 ns after and 2 ns
-before a falling clock edge. The third is the shortest wait for the end of the
-CMFB preset (500 ns) and wakes in 0.955 us at every corner; the first, in
-which the preset ends at a falling edge 750 ns after `pd`, sets the figure.
+The wakeup bench wakes the modulator three times: with `pd` falling 2 ns
+after the clock's first rising edge, and with the clock running and `pd`
+falling 10 ns after and 2 ns before a falling clock edge. The third is the
+shortest wait for the end of the CMFB preset (500 ns) and wakes in 0.955 us at
+every corner; the first, in which the preset ends at a falling edge 750 ns
+after `pd`, sets the figure. In the run above `pd` and the clock's first edge
+fell together, and every corner and sample took that same path; the bench now
+puts `pd` 2 ns after the edge so that the order cannot change.
 `doc/crossed.rst` has the crossed corners from `make crossed` at a75c7f7 (the
 circuit of dbd2d10, before the chopper and the present reset sequence): every
 row met at the eight crossings.

@@ -111,7 +111,9 @@ model against transistors       at most 2 %FS   256-cycle mean at three DC input
 Main figures from the clean-clone CI run at commit d772e0a (``.ci/run``, that is
 ``signoff run signoff/biesd2.toml``), worst over each corner's inputs. Rows
 marked extracted come from the extracted ota1 and sc1 with the other blocks'
-schematics:
+schematics. The wake-up row is the ``wakeup`` bench's figure, the slowest of
+its three wakes (see Power-down and wake-up), not a worst case over every
+phase of ``pd``:
 
 =============================== ======== ======== ======== ======== ======== ===========
 Characteristic                  tt       ss_cold  ss_hot   ff_cold  ff_hot   From
@@ -163,10 +165,17 @@ currents, both tail currents and both output common modes stay within 1% of
 their steady values, read once a cycle, 200 ns after each rising clock edge.
 While the preset holds, the output common modes run open loop and drift far
 from their working level; once the CMFB takes over they settle within a phase.
-The slowest phase of ``pd`` is just after a rising clock edge, where the preset
-ends at a falling edge 750 ns later and the next reading comes 450 ns after
-that: 1.2 us at every corner (CI run at d772e0a). With ``pd`` 2 ns before a
-falling edge, the shortest preset (500 ns), the wake-up is 0.955 us.
+The ``wakeup`` bench's first wake, with ``pd`` 2 ns after a rising clock edge
+and the modulator powered down since the start of the run, is the slowest of
+its three: the preset ends at a falling edge 750 ns later and the next reading
+comes 450 ns after that, 1.2 us at every corner (CI run at d772e0a). Its wake
+with ``pd`` 2 ns before a falling edge, the shortest preset (500 ns), follows
+3.75 us of power-down and takes 0.955 us. After a long power-down at ss_hot
+that phase can take longer than the 1.2 us given here, within the
+specification's 2 us: while ``pd`` is high, leakage pulls the integrators'
+outputs towards ground, and after the shorter preset y1's common mode can still
+be more than 1% off at the first reading. 1.2 us is the bench's figure, not
+the worst case over every phase of ``pd``.
 
 Under mismatch the replica's cmc can be some 20 mV off what the output branches
 need, and the release moves OTA1's output common mode as far again; OTA1's

@@ -365,3 +365,10 @@ exercises the case. Where that bench is not yet met, the item stands in
      - blocks wakeup
      - The preset ends at the third clock edge after ``pd``.
      - ``wakeup``, third wake, every corner and sample.
+   * - 33
+     - The documents gave the bench's 1.2 us wake-up as the worst over every
+       phase of ``pd``; after a long power-down at ss_hot, ``pd`` just before
+       a falling edge is slower.
+     - minor
+     - Both wake-up sections narrowed.
+     - None; documents only.

@@ -288,11 +288,18 @@ The wake-up time counts from `pd` falling until both bias currents, both tail
 currents and both output common modes stay within 1% of their steady values,
 read once a cycle, 200 ns after each rising clock edge. While the preset holds,
 the output common modes run open loop and drift far from their working level;
-once the CMFB takes over they settle within a phase. The slowest phase of `pd`
-is just after a rising edge: the preset then ends at a falling edge 750 ns
-later, and the next reading, 450 ns after that, is the first within 1%, so the
-wake-up is 1.2 us at every corner (CI run at d772e0a). The stretch row of 1 us
-is therefore missed at every corner.
+once the CMFB takes over they settle within a phase. The wakeup bench's first
+wake, with `pd` 2 ns after a rising edge and the modulator powered down since
+the start of the run, is the slowest of its three: the preset ends at a falling
+edge 750 ns later, and the next reading, 450 ns after that, is the first within
+1%, so the bench gives 1.2 us at every corner (CI run at d772e0a). The stretch
+row of 1 us is therefore missed at every corner. The bench's wake with `pd`
+just before a falling edge, the shortest preset (500 ns), follows 3.75 us of
+power-down. After a long power-down at ss_hot that phase can take longer than
+the 1.2 us given here, within the specification's 2 us: while `pd` is high,
+leakage pulls the integrators' outputs towards ground, and after the shorter
+preset y1's common mode can still be more than 1% off at the first reading.
+1.2 us is the bench's figure, not the worst case over every phase of `pd`.
 
 Under mismatch the cmc preset, taken from a replica bias, can be some 20 mV off
 what the output branches need, and the release moves OTA1's output common mode

@@ -111,9 +111,8 @@ model against transistors       at most 2 %FS   256-cycle mean at three DC input
 Main figures from the clean-clone CI run at commit d772e0a (``.ci/run``, that is
 ``signoff run signoff/biesd2.toml``), worst over each corner's inputs. Rows
 marked extracted come from the extracted ota1 and sc1 with the other blocks'
-schematics. The wake-up row is the ``wakeup`` bench's figure, the slowest of
-its three wakes (see Power-down and wake-up), not a worst case over every
-phase of ``pd``:
+schematics. The wake-up row is the ``wakeup`` bench's figure (see Power-down
+and wake-up):
 
 =============================== ======== ======== ======== ======== ======== ===========
 Characteristic                  tt       ss_cold  ss_hot   ff_cold  ff_hot   From
